@@ -1,0 +1,114 @@
+* comparator threshold shift with input common mode at the six reference levels
+.param vd=0 vr=0.075 cmi=0.6
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vinp inp 0 {cmi+vd/2}
+vinn inn 0 {cmi-vd/2}
+vrefp refp 0 {0.6+vr/2}
+vrefn refn 0 {0.6-vr/2}
+vvcm vcm 0 0.6
+
+* IBIAS MIRROR
+iref pdiode 0 10u
+xpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xpmirror ibias pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+
+* DUT AND LOAD
+xdut vdd vss clk inp inn refp refn vcm ibias outp outn comparator
+coutp outp 0 20f
+coutn outn 0 20f
+
+.control
+set num_threads=1
+foreach level 75 225 375 -75 -225 -375
+  let tmp = $level/1000
+  set vrnow = "$&tmp"
+  alterparam vr = $vrnow
+
+  * wide search at 0.6 V, then narrow searches at 0.5 V and 0.7 V
+  set centered = 0
+  foreach cm 0.6 0.5 0.7
+    alterparam cmi = $cm
+    set active = 1
+    if $cm = 0.6
+      let tmp = $level/1000 - 0.2
+      set lo = "$&tmp"
+      let tmp = $level/1000 + 0.2
+      set hi = "$&tmp"
+      set count = 16
+    else
+      set active = $centered
+      set count = 10
+      if $centered = 1
+        let tmp = $center - 0.02
+        set lo = "$&tmp"
+        let tmp = $center + 0.02
+        set hi = "$&tmp"
+      end
+    end
+
+    * window edges
+    set found = 0
+    if $active = 1
+      alterparam vd = $lo
+      reset
+      tran 10p 3.95n
+      let vdiff = v(outp) - v(outn)
+      meas tran dlo find vdiff at=3.9n
+      let tmp = dlo gt 0
+      set declo = "$&tmp"
+      alterparam vd = $hi
+      reset
+      tran 10p 3.95n
+      let vdiff = v(outp) - v(outn)
+      meas tran dhi find vdiff at=3.9n
+      let tmp = dhi gt 0
+      set dechi = "$&tmp"
+      if $declo <> $dechi
+        set found = 1
+      end
+    end
+
+    * bisection
+    if $found = 1
+      set trials = 2
+      while $trials < $count
+        let tmp = ($lo + $hi)/2
+        set mid = "$&tmp"
+        alterparam vd = $mid
+        reset
+        tran 10p 3.95n
+        let vdiff = v(outp) - v(outn)
+        meas tran dmid find vdiff at=3.9n
+        let tmp = dmid gt 0
+        set decmid = "$&tmp"
+        if $decmid = $dechi
+          set hi = $mid
+        else
+          set lo = $mid
+        end
+        let tmp = $trials + 1
+        set trials = "$&tmp"
+      end
+    end
+
+    * shift against the 0.6 V threshold
+    if $cm = 0.6
+      set centered = $found
+      if $found = 1
+        let tmp = ($lo + $hi)/2
+        set center = "$&tmp"
+      end
+    else
+      if $found = 1
+        let tmp = (($lo + $hi)/2 - $center)*1000
+        echo "dvos_cm_mv = $&tmp"
+      else
+        echo "dvos_cm_mv = nan"
+      end
+    end
+  end
+end
+.endc
+.end

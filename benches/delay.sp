@@ -1,0 +1,117 @@
+* comparator decision delay at 1 mV overdrive
+.param vd=0 vr=0.075 cmi=0.6
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vinp inp 0 {cmi+vd/2}
+vinn inn 0 {cmi-vd/2}
+vrefp refp 0 {0.6+vr/2}
+vrefn refn 0 {0.6-vr/2}
+vvcm vcm 0 0.6
+
+* IBIAS MIRROR
+iref pdiode 0 10u
+xpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xpmirror ibias pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+
+* DUT AND LOAD
+xdut vdd vss clk inp inn refp refn vcm ibias outp outn comparator
+coutp outp 0 20f
+coutn outn 0 20f
+
+.control
+set num_threads=1
+foreach level 75 -75 375 -375
+  let tmp = $level/1000
+  set vrnow = "$&tmp"
+  alterparam vr = $vrnow
+
+  * window edges
+  let tmp = $level/1000 - 0.2
+  set lo = "$&tmp"
+  let tmp = $level/1000 + 0.2
+  set hi = "$&tmp"
+  alterparam vd = $lo
+  reset
+  tran 10p 3.95n
+  let vdiff = v(outp) - v(outn)
+  meas tran dlo find vdiff at=3.9n
+  let tmp = dlo gt 0
+  set declo = "$&tmp"
+  alterparam vd = $hi
+  reset
+  tran 10p 3.95n
+  let vdiff = v(outp) - v(outn)
+  meas tran dhi find vdiff at=3.9n
+  let tmp = dhi gt 0
+  set dechi = "$&tmp"
+
+  if $declo = $dechi
+    echo "tdec_ns = nan"
+    echo "tdec_ns = nan"
+  else
+
+    * bisection
+    set trials = 2
+    while $trials < 16
+      let tmp = ($lo + $hi)/2
+      set mid = "$&tmp"
+      alterparam vd = $mid
+      reset
+      tran 10p 3.95n
+      let vdiff = v(outp) - v(outn)
+      meas tran dmid find vdiff at=3.9n
+      let tmp = dmid gt 0
+      set decmid = "$&tmp"
+      if $decmid = $dechi
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+      let tmp = $trials + 1
+      set trials = "$&tmp"
+    end
+
+    let tmp = ($lo + $hi)/2*1000
+    echo "threshold_mv = $&tmp"
+
+    * one run on each side of the threshold
+    foreach step 0.001 -0.001
+      let tmp = ($lo + $hi)/2 + $step
+      set vdnow = "$&tmp"
+      alterparam vd = $vdnow
+      reset
+      tran 10p 4.03n
+      let tmp = v(vdd)[0]/2
+      set half = "$&tmp"
+      meas tran tclk when v(clk)=$half rise=1
+      meas tran endp find v(outp) at=4.025n
+      meas tran endn find v(outn) at=4.025n
+
+      * The winner is the output high at the end of the compare phase, and its last rising crossing is taken, because the losing output can also pass half supply before the latch resolves.
+      let tmp = endp gt endn
+      set winp = "$&tmp"
+      if $winp = 1
+        let tmp = (endp gt $half) * (v(outp)[0] lt $half)
+      else
+        let tmp = (endn gt $half) * (v(outn)[0] lt $half)
+      end
+      set risen = "$&tmp"
+      if $risen = 0
+        echo "tdec_ns = nan"
+      else
+        if $winp = 1
+          meas tran tout when v(outp)=$half rise=last from=2n to=4.025n
+          meas tran loserpeak max v(outn) from=2n to=4.025n
+        else
+          meas tran tout when v(outn)=$half rise=last from=2n to=4.025n
+          meas tran loserpeak max v(outp) from=2n to=4.025n
+        end
+        let tmp = (tout - tclk)*1e9
+        echo "tdec_ns = $&tmp"
+      end
+    end
+  end
+end
+.endc
+.end

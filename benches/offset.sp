@@ -1,0 +1,70 @@
+* comparator threshold at the six reference levels
+.param vd=0 vr=0.075 cmi=0.6
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
+* The run opens in the compare phase so that the boosted gates see one whole reset phase before the decision.
+vinp inp 0 {cmi+vd/2}
+vinn inn 0 {cmi-vd/2}
+vrefp refp 0 {0.6+vr/2}
+vrefn refn 0 {0.6-vr/2}
+vvcm vcm 0 0.6
+* IBIAS from a pMOS mirror, as the client's source drives it
+iref pdiode 0 10u
+xpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xpmirror ibias pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xdut vdd vss clk inp inn refp refn vcm ibias outp outn comparator
+coutp outp 0 20f
+coutn outn 0 20f
+.control
+set num_threads=1
+foreach level 75 225 375 -75 -225 -375
+  let tmp = $level/1000
+  set vrnow = "$&tmp"
+  alterparam vr = $vrnow
+  let tmp = $level/1000 - 0.2
+  set lo = "$&tmp"
+  let tmp = $level/1000 + 0.2
+  set hi = "$&tmp"
+  alterparam vd = $lo
+  reset
+  tran 10p 4.45n
+  let vdiff = v(outp) - v(outn)
+  meas tran dlo find vdiff at=4.4n
+  let tmp = dlo gt 0
+  set declo = "$&tmp"
+  alterparam vd = $hi
+  reset
+  tran 10p 4.45n
+  let vdiff = v(outp) - v(outn)
+  meas tran dhi find vdiff at=4.4n
+  let tmp = dhi gt 0
+  set dechi = "$&tmp"
+  if $declo = $dechi
+    echo "vos_mv = nan"
+  else
+    set trials = 2
+    while $trials < 16
+      let tmp = ($lo + $hi)/2
+      set mid = "$&tmp"
+      alterparam vd = $mid
+      reset
+      tran 10p 4.45n
+      let vdiff = v(outp) - v(outn)
+  meas tran dmid find vdiff at=4.4n
+      let tmp = dmid gt 0
+      set decmid = "$&tmp"
+      if $decmid = $dechi
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+      let tmp = $trials + 1
+      set trials = "$&tmp"
+    end
+    let tmp = (($lo + $hi)/2 - $vrnow)*1000
+    echo "vos_mv = $&tmp"
+  end
+end
+.endc
+.end

@@ -1,0 +1,82 @@
+* comparator threshold under mismatch at the six reference levels
+.param vd=0 vr=0.075 cmi=0.6
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vinp inp 0 {cmi+vd/2}
+vinn inn 0 {cmi-vd/2}
+vrefp refp 0 {0.6+vr/2}
+vrefn refn 0 {0.6-vr/2}
+vvcm vcm 0 0.6
+
+* IBIAS MIRROR
+iref pdiode 0 10u
+xpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xpmirror ibias pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+
+* DUT AND LOAD
+xdut vdd vss clk inp inn refp refn vcm ibias outp outn comparator
+coutp outp 0 20f
+coutn outn 0 20f
+
+.control
+set num_threads=1
+set names = ( vos_p75_mv vos_p225_mv vos_p375_mv vos_m75_mv vos_m225_mv vos_m375_mv )
+set index = 1
+foreach level 75 225 375 -75 -225 -375
+  set name = $names[$index]
+  let tmp = $index + 1
+  set index = "$&tmp"
+  let tmp = $level/1000
+  set vrnow = "$&tmp"
+  alterparam vr = $vrnow
+
+  * window edges
+  let tmp = $level/1000 - 0.05
+  set lo = "$&tmp"
+  let tmp = $level/1000 + 0.05
+  set hi = "$&tmp"
+  alterparam vd = $lo
+  reset
+  tran 10p 3.95n
+  let vdiff = v(outp) - v(outn)
+  meas tran dlo find vdiff at=3.9n
+  let tmp = dlo gt 0
+  set declo = "$&tmp"
+  alterparam vd = $hi
+  reset
+  tran 10p 3.95n
+  let vdiff = v(outp) - v(outn)
+  meas tran dhi find vdiff at=3.9n
+  let tmp = dhi gt 0
+  set dechi = "$&tmp"
+
+  * bisection
+  if $declo = $dechi
+    echo "$name = nan"
+  else
+    set trials = 2
+    while $trials < 12
+      let tmp = ($lo + $hi)/2
+      set mid = "$&tmp"
+      alterparam vd = $mid
+      reset
+      tran 10p 3.95n
+      let vdiff = v(outp) - v(outn)
+      meas tran dmid find vdiff at=3.9n
+      let tmp = dmid gt 0
+      set decmid = "$&tmp"
+      if $decmid = $dechi
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+      let tmp = $trials + 1
+      set trials = "$&tmp"
+    end
+    let tmp = (($lo + $hi)/2 - $vrnow)*1000
+    echo "$name = $&tmp"
+  end
+end
+.endc
+.end

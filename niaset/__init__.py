@@ -1,0 +1,10 @@
+"""Niaset: sizing, netlist and layout of matched comparators on SKY130."""
+
+__version__ = "0.1.0"
+
+
+class NiasetError(Exception):
+    """An error the command line reports as one line, without a traceback."""
+
+
+__all__ = ["NiasetError", "__version__"]

@@ -1,0 +1,7 @@
+"""Allow ``python -m niaset``."""
+
+import sys
+
+from niaset.cli import main
+
+sys.exit(main())

@@ -1,0 +1,73 @@
+"""The process kit niaset sizes for: sky130A, found under $PDK_ROOT.
+
+Everything kit-specific that the sizing check and the netlist writer use
+lives here: the kit name, its allowed models and their size limits.
+"""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from niaset import NiasetError
+
+KIT = "sky130A"
+MODEL_PREFIX = "sky130_fd_pr__"
+UM = "um"
+
+
+class KitError(NiasetError):
+    """The kit cannot be found on this machine."""
+
+
+@dataclass(frozen=True)
+class FetLimits:
+    min_w: float  # um, per finger
+    min_l: float  # um
+
+
+@dataclass(frozen=True)
+class CapLimits:
+    min_w: float  # um
+    min_l: float  # um
+
+
+FETS: dict[str, FetLimits] = {
+    "nfet_01v8": FetLimits(min_w=0.42, min_l=0.15),
+    "pfet_01v8": FetLimits(min_w=0.42, min_l=0.15),
+    "nfet_01v8_lvt": FetLimits(min_w=0.42, min_l=0.15),
+    "pfet_01v8_lvt": FetLimits(min_w=0.42, min_l=0.35),
+}
+
+CAPS: dict[str, CapLimits] = {
+    "cap_mim_m3_1": CapLimits(min_w=2.0, min_l=2.0),
+}
+
+MODELS = tuple(FETS) + tuple(CAPS)
+
+
+def kit_model(model: str) -> str:
+    """The kit's subcircuit name for a short model name."""
+    return MODEL_PREFIX + model
+
+
+def kit_root(kit: str = KIT) -> Path:
+    """The kit folder, $PDK_ROOT/<kit>; a KitError if it cannot be found."""
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise KitError(
+            f"PDK_ROOT is not set; set it to the folder that holds {kit}/ (e.g. /opt/pdk)"
+        )
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"kit folder {root} not found (PDK_ROOT={pdk_root})")
+    return root
+
+
+def spice_lib(kit: str = KIT) -> Path:
+    """The kit's combined ngspice model library (use with a corner, e.g. tt_mm)."""
+    lib = kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise KitError(f"kit model library {lib} not found")
+    return lib

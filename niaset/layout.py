@@ -1,0 +1,261 @@
+"""The comparator's layout: kit-generated devices, rings and track routing, drawn by Magic."""
+
+from __future__ import annotations
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from niaset.layout_geometry import (LayoutError, Rect, load_variants, probe_script, read_probe,
+                                    save_variants, um)
+from niaset.layout_magic import TIMEOUT_S, run_magic
+from niaset.layout_place import (RING_WIDTH, VIA1_HALF, VIA1_LONG, Plan, normalise,
+                                 plan_layout, variant_keys)
+from niaset.layout_route import (M2_HALF, M3_HALF, M4_HALF, SPACE, VIA2_HALF, VIA2_M2_LONG, VIA2_M3_HALF, VIA3_HALF, VIA3_M3_LONG,
+                                 VIA3_M4_HALF, Routing, route)
+
+DONE = "LAYOUT-DONE"
+
+__all__ = ["LayoutError", "write_layout", "render_tcl", "build"]
+
+
+@dataclass
+class Drawing:
+    """Everything the script paints in the top cell, by Magic layer."""
+
+    paint: dict[str, list[Rect]] = field(default_factory=lambda: defaultdict(list))
+    labels: list[tuple[str, str, Rect]] = field(default_factory=list)
+
+    def add(self, layer: str, rect: Rect) -> None:
+        self.paint[layer].append(rect)
+
+
+# RINGS
+def draw_ring(drawing: Drawing, ring: Rect, kind: str) -> None:
+    tap, contact = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
+    w = RING_WIDTH
+    sides = [Rect(ring.x0, ring.y0, ring.x1, ring.y0 + w), Rect(ring.x0, ring.y1 - w, ring.x1, ring.y1),
+             Rect(ring.x0, ring.y0, ring.x0 + w, ring.y1), Rect(ring.x1 - w, ring.y0, ring.x1, ring.y1)]
+    for side in sides:
+        for layer in (tap, "li", "m1"):
+            drawing.add(layer, side)
+    inset = w + 200
+    half = 85
+    cx0, cx1 = ring.x0 + w // 2, ring.x1 - w // 2
+    cy0, cy1 = ring.y0 + w // 2, ring.y1 - w // 2
+    cuts = [Rect(ring.x0 + inset, cy0 - half, ring.x1 - inset, cy0 + half),
+            Rect(ring.x0 + inset, cy1 - half, ring.x1 - inset, cy1 + half),
+            Rect(cx0 - half, ring.y0 + inset, cx0 + half, ring.y1 - inset),
+            Rect(cx1 - half, ring.y0 + inset, cx1 + half, ring.y1 - inset)]
+    for cut in cuts:
+        drawing.add(contact, cut)
+        drawing.add("mcon", cut)
+
+
+# ROUTES
+def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str, Rect]]]:
+    """Paint wires and vias; returns the metal shapes of every net."""
+    nodes = routing.nodes
+    strips = {}
+    reach = {}
+    for terminal in routing.terminals:
+        for n in terminal.nodes:
+            strips[n] = terminal.strip
+        reach.update(terminal.reach)
+    per_track: dict[tuple[str, int], list[tuple[int, int, str]]] = defaultdict(list)
+    metal: dict[str, list[tuple[str, Rect]]] = defaultdict(list)
+
+    def keep(net, layer, rect, track_key=None, lo=None, hi=None):
+        drawing.add(layer, rect)
+        metal[net].append((layer, rect))
+        if track_key is not None:
+            per_track[track_key].append((lo, hi, net))
+
+    for net, used in routing.paths.items():
+        edges = routing.edges.get(net, set())
+        vias = set()
+        for a, b in edges:
+            na, nb = nodes[a], nodes[b]
+            if na.layer != nb.layer:
+                low, high = (na, nb) if na.layer < nb.layer else (nb, na)
+                vias.add((low.layer, high.layer, na.x, na.y))
+                continue
+            if na.layer == "m2":
+                x0, x1 = sorted((na.x, nb.x))
+                keep(net, "m2", Rect(x0, na.y - M2_HALF, x1, na.y + M2_HALF), ("m2", na.track), x0, x1)
+            elif na.layer == "m3":
+                y0, y1 = sorted((na.y, nb.y))
+                keep(net, "m3", Rect(na.x - M3_HALF, y0, na.x + M3_HALF, y1), ("m3", na.track), y0, y1)
+            else:
+                x0, x1 = sorted((na.x, nb.x))
+                if na.kind == "captop" or nb.kind == "captop":
+                    plate = na.plate if na.kind == "captop" else nb.plate
+                    x0, x1 = min(x0, max(plate.x0, x0)), max(x1, min(plate.x1, x1))
+                keep(net, "m4", Rect(x0, na.y - M4_HALF, x1, na.y + M4_HALF), ("m4", na.track), x0, x1)
+        for n in used:
+            node = nodes[n]
+            if node.kind == "pin" and node.owner == net:
+                x, y = node.x, node.y
+                drawing.add("via1", Rect(x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF))
+                if n in reach:
+                    drawing.add("m1", reach[n])
+                if strips.get(n, True):
+                    drawing.add("m1", Rect(x - VIA1_HALF, y - VIA1_LONG, x + VIA1_HALF, y + VIA1_LONG))
+                else:
+                    drawing.add("m1", Rect(x - VIA1_LONG, y - VIA1_HALF, x + VIA1_LONG, y + VIA1_HALF))
+                keep(net, "m2", Rect(x - VIA1_HALF, y - VIA1_LONG, x + VIA1_HALF, y + VIA1_LONG),
+                     ("m2", node.track), x - VIA1_HALF, x + VIA1_HALF)
+            elif node.kind == "capbot" and node.owner == net:
+                vias.add(("m2", "plate", node.x, node.y))
+        for low, high, x, y in vias:
+            if low == "m2":
+                drawing.add("via2", Rect(x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF))
+                keep(net, "m2", Rect(x - VIA2_M2_LONG, y - VIA2_HALF, x + VIA2_M2_LONG, y + VIA2_HALF),
+                     ("m2", y // 480), x - VIA2_M2_LONG, x + VIA2_M2_LONG)
+                if high == "m3":
+                    keep(net, "m3", Rect(x - VIA2_M3_HALF, y - VIA2_M3_HALF, x + VIA2_M3_HALF, y + VIA2_M3_HALF))
+            else:
+                drawing.add("via3", Rect(x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF))
+                keep(net, "m3", Rect(x - VIA3_HALF, y - VIA3_M3_LONG, x + VIA3_HALF, y + VIA3_M3_LONG))
+                keep(net, "m4", Rect(x - VIA3_M4_HALF, y - VIA3_M4_HALF, x + VIA3_M4_HALF, y + VIA3_M4_HALF))
+    _fill_notches(drawing, per_track, nodes)
+    return metal
+
+
+def _fill_notches(drawing: Drawing, per_track, nodes) -> None:
+    """Close gaps narrower than the spacing rule between pieces of one net on one track."""
+    for (layer, track), pieces in per_track.items():
+        by_net: dict[str, list[tuple[int, int]]] = defaultdict(list)
+        for lo, hi, net in pieces:
+            by_net[net].append((lo, hi))
+        for net, spans in by_net.items():
+            spans.sort()
+            for (lo_a, hi_a), (lo_b, hi_b) in zip(spans, spans[1:]):
+                if 0 < lo_b - hi_a < SPACE[layer]:
+                    if layer == "m2":
+                        y = track * 480
+                        drawing.add("m2", Rect(hi_a - 5, y - M2_HALF, lo_b + 5, y + M2_HALF))
+                    elif layer == "m4":
+                        y = track * 480
+                        drawing.add("m4", Rect(hi_a - 5, y - M4_HALF, lo_b + 5, y + M4_HALF))
+
+
+# LABELS
+def place_labels(drawing: Drawing, plan: Plan, metal: dict[str, list[tuple[str, Rect]]]) -> None:
+    ring_for: dict[str, Rect] = {plan.ring_net: plan.outer}
+    for block in plan.blocks:
+        if block.ring is not None:
+            ring_for.setdefault(block.ring_net, block.ring)
+    for port in plan.ports:
+        if port in ring_for:
+            ring = ring_for[port]
+            y = ring.cy
+            drawing.labels.append((port, "m1", Rect(ring.x0, y - 85, ring.x0 + RING_WIDTH, y + 85)))
+            continue
+        shapes = [r for layer, r in metal.get(port, []) if layer == "m2"]
+        if not shapes:
+            raise LayoutError(f"port {port} has no wiring to carry its label")
+        rect = min(shapes, key=lambda r: (r.width * r.height, r.x0, r.y0))
+        drawing.labels.append((port, "m2", rect))
+
+
+# SCRIPT
+MAGIC_LAYERS = {"m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4", "li": "locali",
+                "mcon": "mcon", "via1": "via1", "via2": "via2", "via3": "via3", "psd": "psd",
+                "nsd": "nsd", "psc": "psc", "nsc": "nsc", "nwell": "nwell"}
+PAINT_ORDER = ["nwell", "psd", "nsd", "li", "m1", "m2", "m3", "m4", "psc", "nsc", "mcon",
+               "via1", "via2", "via3"]
+
+
+def render_tcl(plan: Plan, drawing: Drawing) -> str:
+    lines = ["drc off", "snap internal", f"load {plan.cell} -silent", "cellname delete (UNNAMED)",
+             "# DEVICES"]
+    for block in plan.blocks:
+        for finger in block.fingers:
+            key = finger.variant.key
+            lines.append(f"box {um(finger.x)} {um(finger.y)} {um(finger.x)} {um(finger.y)}")
+            lines.append(f"magic::gencell sky130::sky130_fd_pr__{key.model} {finger.name} "
+                         f"{key.gencell_args()}")
+            if finger.upsidedown:
+                lines.append(f"select cell {finger.name}")
+                lines.append("upsidedown")
+                lines.append("select clear")
+        for cap in block.caps:
+            key = cap.variant.key
+            lines.append(f"box {um(cap.x)} {um(cap.y)} {um(cap.x)} {um(cap.y)}")
+            lines.append(f"magic::gencell sky130::sky130_fd_pr__{key.model} {cap.name} "
+                         f"{key.gencell_args()}")
+            if cap.sideways:
+                lines.append(f"select cell {cap.name}")
+                lines.append("sideways")
+                lines.append("select clear")
+    lines.append("# WIRING")
+    for layer in PAINT_ORDER:
+        for rect in drawing.paint.get(layer, []):
+            lines.append(f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; "
+                         f"paint {MAGIC_LAYERS[layer]}")
+    lines.append("# PORTS")
+    for index, (name, layer, rect) in enumerate(drawing.labels, start=1):
+        lines.append(f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
+        lines.append(f"label {name} c {MAGIC_LAYERS[layer]}")
+        lines.append(f"port make {index}")
+    lines += ["select top cell", "writeall force", f"gds write {plan.cell}.gds",
+              f"puts stdout {DONE}", "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def build(sizing, variants: dict) -> tuple[Plan, Routing, Drawing]:
+    """Place, route and collect every painted shape; no tool runs here."""
+    plan = plan_layout(sizing, variants)
+    routing = route(plan)
+    drawing = Drawing()
+    for block in plan.blocks:
+        if block.well is not None:
+            drawing.add("nwell", block.well)
+        if block.ring is not None:
+            draw_ring(drawing, block.ring, block.kind)
+        for tie in block.ties:
+            drawing.add("m1", tie)
+    draw_ring(drawing, plan.outer, "n")
+    metal = draw_routes(drawing, routing)
+    place_labels(drawing, plan, metal)
+    return plan, routing, drawing
+
+
+def _clear_views(folder: Path) -> None:
+    for path in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
+        path.unlink()
+
+
+def probe_variants(sizing, folder: Path) -> dict:
+    _, _, devices, caps = normalise(sizing)
+    keys = variant_keys(devices, caps)
+    folder.mkdir(parents=True, exist_ok=True)
+    _clear_views(folder)
+    script = folder / "probe.tcl"
+    script.write_text(probe_script(keys))
+    run_magic(script, folder, "PROBE-DONE")
+    variants = read_probe(folder, keys)
+    save_variants(variants, folder / "variants.json")
+    return variants
+
+
+def write_layout(sizing, out_dir: Path, timeout: float = TIMEOUT_S) -> Path:
+    """Draw the sizing in Magic; returns out_dir/CELL.gds."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    variants = probe_variants(sizing, out_dir / "probe")
+    plan, routing, drawing = build(sizing, variants)
+    # Magic's load would read a view left by an earlier run instead of starting afresh
+    _clear_views(out_dir)
+    script = out_dir / f"{plan.cell}.tcl"
+    script.write_text(render_tcl(plan, drawing))
+    run_magic(script, out_dir, DONE, timeout=timeout)
+    gds = out_dir / f"{plan.cell}.gds"
+    for path in (gds, out_dir / f"{plan.cell}.mag"):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise LayoutError(f"Magic did not write {path}")
+    (out_dir / "summary.txt").write_text(
+        f"area_um2 {plan.area_um2:.1f}\nwidth_um {plan.outer.width / 1000:.3f}\n"
+        f"height_um {plan.outer.height / 1000:.3f}\nrouting_passes {routing.passes}\n")
+    return gds

@@ -1,0 +1,769 @@
+"""Placement of the comparator: fingers in bands, groups in rings, caps in arrays."""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+
+from niaset.layout_geometry import GRID, LayoutError, Rect, Variant, VariantKey, bounding
+
+ROW = 480  # metal2 track pitch, also the placement grid of every gate contact
+COL = 640  # metal3 track pitch
+
+RING_WIDTH = 340
+RING_CLEAR = 300  # device diffusion, poly, li and metal1 to the inner ring edge
+WELL_OVER_TAP = 180
+BLOCK_GAP = 300
+WELL_GAP = 1300  # n-wells on different nets
+CAP_GAP = 1140  # capm to foreign metal3 is 1.34 um and the plate overhangs capm by 0.2 um
+CAP_FACING_GAP = 400  # plates whose bottom contacts face each other
+CAP_CLEAR = 600
+CAP_ACCESS = 1600
+
+VIA1_HALF = 130
+VIA1_LONG = 160  # metal overlap of 0.03 um beyond the via1 contact on two opposite sides
+
+# Minimum spacing across fingers and bands, per conducting layer (nm).
+SPACING = {"diff": 280, "poly": 210, "li": 170, "m1": 170}
+
+QUAD_GROUP = "quad"
+MAIN_CAP_GROUP = "caps"
+AXIS_WORDS = ("tail", "pre", "latch", "load")
+
+
+def ceil_to(value: int, step: int) -> int:
+    return -(-value // step) * step
+
+
+@dataclass
+class Finger:
+    name: str
+    device: str
+    variant: Variant  # already mirrored as placed
+    x: int
+    y: int
+    left: str
+    right: str
+    gate: str
+    upsidedown: bool = False
+    dummy: bool = False
+
+    def place(self, rect: Rect) -> Rect:
+        return rect.moved(self.x, self.y)
+
+    @property
+    def box(self) -> Rect:
+        return Rect(self.x, self.y, self.x + self.variant.width, self.y + self.variant.height)
+
+    def strips(self) -> tuple[Rect, Rect]:
+        left, right = self.variant.strips()
+        return self.place(left), self.place(right)
+
+    def gate_pad(self) -> Rect:
+        return self.place(self.variant.gate_pad())
+
+    def shapes(self, kind: str) -> list[Rect]:
+        return [self.place(r) for r in self.variant.shapes(kind)]
+
+    def moved(self, dx: int, dy: int) -> "Finger":
+        return Finger(self.name, self.device, self.variant, self.x + dx, self.y + dy,
+                      self.left, self.right, self.gate, self.upsidedown, self.dummy)
+
+
+@dataclass
+class CapPlaced:
+    name: str
+    variant: Variant
+    x: int
+    y: int
+    top: str
+    bottom: str
+    sideways: bool = False
+
+    def place(self, rect: Rect) -> Rect:
+        return rect.moved(self.x, self.y)
+
+    @property
+    def box(self) -> Rect:
+        return Rect(self.x, self.y, self.x + self.variant.width, self.y + self.variant.height)
+
+    def moved(self, dx: int, dy: int) -> "CapPlaced":
+        return CapPlaced(self.name, self.variant, self.x + dx, self.y + dy, self.top, self.bottom,
+                         self.sideways)
+
+
+@dataclass
+class Block:
+    name: str
+    kind: str  # "n", "p" or "cap"
+    fingers: list[Finger] = field(default_factory=list)
+    caps: list[CapPlaced] = field(default_factory=list)
+    ring: Rect | None = None  # outer edge of the tap ring
+    ring_net: str = ""
+    well: Rect | None = None
+    ties: list[Rect] = field(default_factory=list)  # metal1 from supply strips to the ring
+    tied: set = field(default_factory=set)  # (finger name, side) already joined to the ring
+    box: Rect = Rect(0, 0, 0, 0)
+    axis: bool = False
+    quad_rows: list = field(default_factory=list)
+
+    def moved(self, dx: int, dy: int) -> "Block":
+        return Block(self.name, self.kind, [f.moved(dx, dy) for f in self.fingers],
+                     [c.moved(dx, dy) for c in self.caps],
+                     self.ring.moved(dx, dy) if self.ring else None, self.ring_net,
+                     self.well.moved(dx, dy) if self.well else None,
+                     [t.moved(dx, dy) for t in self.ties], set(self.tied),
+                     self.box.moved(dx, dy), self.axis, self.quad_rows)
+
+
+# DEVICE NORMALISATION
+@dataclass(frozen=True)
+class Dev:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float  # noqa: E741
+    fingers: int
+    group: str
+
+    @property
+    def key(self) -> VariantKey:
+        return VariantKey(self.model, float(self.w), float(self.l))
+
+
+@dataclass(frozen=True)
+class Cap:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    w: float
+    l: float  # noqa: E741
+    group: str
+
+    @property
+    def key(self) -> VariantKey:
+        return VariantKey(self.model, float(self.w), float(self.l))
+
+
+def _field(item, name, default=None):
+    if isinstance(item, dict):
+        return item.get(name, default)
+    return getattr(item, name, default)
+
+
+def normalise(sizing) -> tuple[str, list[str], list[Dev], list[Cap]]:
+    """Devices and capacitors of a sizing dict or Sizing object."""
+    devices = []
+    for item in _field(sizing, "devices", ()):
+        devices.append(Dev(_field(item, "name"), _field(item, "model"), _field(item, "d"),
+                           _field(item, "g"), _field(item, "s"), _field(item, "b"),
+                           float(_field(item, "w")), float(_field(item, "l")),
+                           int(_field(item, "fingers", 1)), _field(item, "group") or _field(item, "name")))
+    caps = []
+    for item in _field(sizing, "capacitors", ()):
+        count = int(_field(item, "fingers", 1) or 1)
+        if count != 1:
+            raise LayoutError(f"capacitor {_field(item, 'name')}: only one unit per capacitor is drawn")
+        caps.append(Cap(_field(item, "name"), _field(item, "model"), _field(item, "top"),
+                        _field(item, "bottom"), float(_field(item, "w")), float(_field(item, "l")),
+                        _field(item, "group") or "caps"))
+    return _field(sizing, "cell"), list(_field(sizing, "ports", ())), devices, caps
+
+
+def variant_keys(devices: list[Dev], caps: list[Cap]) -> list[VariantKey]:
+    keys = {d.key for d in devices} | {c.key for c in caps}
+    return sorted(keys, key=lambda k: (k.model, k.w, k.l))
+
+
+# SPACING HELPERS
+def layer_gap(lower: list[tuple[str, Rect]], upper: list[tuple[str, Rect]], axis: str) -> int:
+    """How far ``upper`` must move (right for x, up for y) to clear ``lower``."""
+    need = -10**9
+    for kind, rule in SPACING.items():
+        a = [r for k, r in lower if k == kind]
+        b = [r for k, r in upper if k == kind]
+        if not a or not b:
+            continue
+        if axis == "x":
+            need = max(need, max(r.x1 for r in a) + rule - min(r.x0 for r in b))
+        else:
+            need = max(need, max(r.y1 for r in a) + rule - min(r.y0 for r in b))
+    return need
+
+
+def strip_offsets(variant: Variant) -> list[int]:
+    """Track offsets from the gate contact at which a via fits on the strips."""
+    gate = variant.gate_pad()
+    strip = variant.strips()[0]
+    step = -ROW if gate.cy > strip.cy else ROW
+    found = []
+    for k in range(1, 64):
+        y = gate.cy + k * step
+        if strip.y0 <= y - VIA1_LONG and y + VIA1_LONG <= strip.y1:
+            found.append(k * step)
+        elif (step < 0 and y + VIA1_LONG < strip.y0) or (step > 0 and y - VIA1_LONG > strip.y1):
+            break
+    return found
+
+
+def extension(variant: Variant) -> tuple[int, Rect] | None:
+    """A track beyond the diffusion for the right strip of a short finger, and the metal1 to it.
+
+    With one track across both strips, the two vias of a finger and those of its
+    neighbours crowd one track; the extra track lets them alternate.
+    """
+    offsets = strip_offsets(variant)
+    if len(offsets) >= 2:
+        return None
+    gate = variant.gate_pad()
+    strip = variant.strips()[1]
+    step = -ROW if gate.cy > strip.cy else ROW
+    last = offsets[-1] if offsets else 0
+    offset = last + step
+    y = gate.cy + offset
+    if step < 0:
+        metal = Rect(strip.x0, y - VIA1_LONG, strip.x1, strip.y0 + 10)
+    else:
+        metal = Rect(strip.x0, strip.y1 - 10, strip.x1, y + VIA1_LONG)
+    return offset, metal
+
+
+def finger_layers(finger: Finger) -> list[tuple[str, Rect]]:
+    found = []
+    for kind in SPACING:
+        found += [(kind, r) for r in finger.shapes(kind)]
+    # the via pads drawn on the strips stick out of the generated metal
+    for strip in finger.strips():
+        found.append(("m1", strip.grown(15)))
+    gate = finger.gate_pad()
+    found.append(("m1", Rect(gate.cx - VIA1_LONG, gate.cy - VIA1_HALF,
+                             gate.cx + VIA1_LONG, gate.cy + VIA1_HALF)))
+    reach = extension(finger.variant)
+    if reach is not None:
+        found.append(("m1", finger.place(reach[1]).grown(50)))
+    return found
+
+
+def content_box(fingers: list[Finger]) -> Rect:
+    return bounding([r for f in fingers for _, r in finger_layers(f)])
+
+
+# BANDS
+_PITCH: dict[tuple, int] = {}
+
+
+def _solo(variant: Variant) -> Finger:
+    pad = variant.gate_pad()
+    return Finger("", "", variant, 0, -pad.cy, "", "", "")
+
+
+def pitch(left: Variant, right: Variant) -> int:
+    """x offset of a finger right of another, both gate contacts on one track."""
+    key = (id(left), id(right))
+    if key not in _PITCH:
+        _PITCH[key] = layer_gap(finger_layers(_solo(left)), finger_layers(_solo(right)), "x")
+    return _PITCH[key]
+
+
+def band_row(fingers: list[Finger], gate_y: int) -> list[Finger]:
+    """Line fingers up left to right, every gate contact centred on gate_y."""
+    x = 0
+    for index, finger in enumerate(fingers):
+        if index:
+            x += pitch(fingers[index - 1].variant, finger.variant)
+        finger.x = x
+        finger.y = gate_y - finger.variant.gate_pad().cy
+    return fingers
+
+
+def band_width(fingers: list[Finger]) -> int:
+    if not fingers:
+        return 0
+    x = 0
+    for a, b in zip(fingers, fingers[1:]):
+        x += pitch(a.variant, b.variant)
+    return x + fingers[-1].variant.width
+
+
+def make_finger(dev: Dev, index: int, variants: dict, flip: bool = False,
+                dummy: bool = False) -> Finger:
+    left, right = (dev.s, dev.d) if not flip else (dev.d, dev.s)
+    name = f"{dev.name}_{index}" if not dummy else dev.name
+    return Finger(name, dev.name, variants[dev.key], 0, 0, left, right, dev.g, False, dummy)
+
+
+def flipped(finger: Finger) -> Finger:
+    """The same finger upside down: gate contact at the bottom."""
+    base = finger.variant if not finger.upsidedown else finger.variant.mirrored(False, True)
+    return Finger(finger.name, finger.device, base.mirrored(False, True), 0, 0, finger.left,
+                  finger.right, finger.gate, not finger.upsidedown, finger.dummy)
+
+
+def fresh(finger: Finger) -> Finger:
+    return Finger(finger.name, finger.device, finger.variant, 0, 0, finger.left, finger.right,
+                  finger.gate, finger.upsidedown, finger.dummy)
+
+
+# QUAD
+def quad_rows(names: list[str], fingers: int) -> tuple[list[str], list[str]]:
+    """Two rows of a common-centroid quad, each device with fingers/2 per row.
+
+    With an even count per row both rows are mirror images about the centre,
+    the second with the devices exchanged pairwise; otherwise the second row
+    is the first reversed, which puts every centroid on the centre as well.
+    """
+    if len(names) != 4:
+        raise LayoutError(f"the quad must hold four devices, it holds {len(names)}")
+    if fingers % 2:
+        raise LayoutError("the quad's devices need an even number of fingers")
+    a, b, c, d = names
+    per_row = fingers // 2
+    if per_row % 2 == 0:
+        row1: list[str] = []
+        for _ in range(per_row // 2):
+            row1 += [a, b, c, d, d, c, b, a]
+        swap = {a: c, b: d, c: a, d: b}
+        return row1, [swap[n] for n in row1]
+    row1 = [a, b, c, d] * per_row
+    return row1, list(reversed(row1))
+
+
+def centroid_offsets(rows: list[list[str]]) -> dict[str, tuple[float, float]]:
+    """Each device's finger centroid, in slot units from the quad's centre."""
+    found: dict[str, list[tuple[float, float]]] = {}
+    height = len(rows)
+    for r, row in enumerate(rows):
+        for i, name in enumerate(row):
+            found.setdefault(name, []).append((i - (len(row) - 1) / 2, r - (height - 1) / 2))
+    return {n: (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
+            for n, pts in found.items()}
+
+
+def finger_centroids(block: "Block") -> dict[str, tuple[float, float]]:
+    """Each device's finger centroid in nm, relative to the middle of all its fingers' gates."""
+    points: dict[str, list[tuple[int, int]]] = {}
+    for finger in block.fingers:
+        if finger.dummy:
+            continue
+        gate = finger.place(bounding(finger.variant.rects("nmoslvt", "nmos", "pmos", "pmoslvt")))
+        points.setdefault(finger.device, []).append((gate.cx, gate.cy))
+    every = [p for pts in points.values() for p in pts]
+    cx = (min(p[0] for p in every) + max(p[0] for p in every)) / 2
+    cy = (min(p[1] for p in every) + max(p[1] for p in every)) / 2
+    return {name: (sum(p[0] for p in pts) / len(pts) - cx, sum(p[1] for p in pts) / len(pts) - cy)
+            for name, pts in points.items()}
+
+
+# PAIRS
+def pairs_of(devices: list[Dev]) -> tuple[list[tuple[Dev, Dev]], list[Dev]]:
+    """Devices of equal size whose names differ in exactly one character."""
+    left = list(devices)
+    pairs = []
+    singles = []
+    while left:
+        first = left.pop(0)
+        match = None
+        for other in left:
+            if (other.key, other.fingers) != (first.key, first.fingers):
+                continue
+            if len(other.name) != len(first.name):
+                continue
+            if sum(p != q for p, q in zip(first.name, other.name)) == 1:
+                match = other
+                break
+        if match:
+            left.remove(match)
+            pairs.append((first, match))
+        else:
+            singles.append(first)
+    return pairs, singles
+
+
+# GROUP BLOCKS
+def block_from_bands(name: str, kind: str, bands: list[list[Finger]], ring_net: str) -> Block:
+    """Stack bands on the track grid, centre them, and close a ring around them."""
+    placed: list[list[Finger]] = []
+    gate_row = 0
+    for band in bands:
+        row = band_row([fresh(f) for f in band], gate_row * ROW)
+        if placed:
+            below = [layer for f in placed[-1] for layer in finger_layers(f)]
+            above = [layer for f in row for layer in finger_layers(f)]
+            rows_up = max(0, math.ceil(layer_gap(below, above, "y") / ROW))
+            gate_row += rows_up
+            for f in row:
+                f.y += rows_up * ROW
+        placed.append(row)
+    boxes = [content_box(row) for row in placed]
+    left = min(b.x0 for b in boxes)
+    full = max(b.x1 for b in boxes) - left
+    for row, box in zip(placed, boxes):
+        shift = (full - box.width) // 2 // GRID * GRID - (box.x0 - left)
+        for f in row:
+            f.x += shift
+    fingers = [f for row in placed for f in row]
+    inner = content_box(fingers).grown(RING_CLEAR)
+    ring = inner.grown(RING_WIDTH)
+    block = Block(name, kind, fingers, ring=ring, ring_net=ring_net)
+    block.well = ring.grown(WELL_OVER_TAP) if kind == "p" else None
+    block.box = block.well if block.well else ring
+    add_ties(block, placed, inner)
+    return block
+
+
+def add_ties(block: Block, bands: list[list[Finger]], inner: Rect) -> None:
+    """Join strips on the ring's net straight to the ring where nothing lies between."""
+    for index, band in enumerate(bands):
+        down = index == 0 and not band[0].upsidedown
+        up = index == len(bands) - 1 and band[0].upsidedown
+        for finger in band:
+            for side, strip, net in (("left", finger.strips()[0], finger.left),
+                                     ("right", finger.strips()[1], finger.right)):
+                if net != block.ring_net:
+                    continue
+                if down:
+                    block.ties.append(Rect(strip.x0, inner.y0, strip.x1, strip.y0 + 10))
+                    block.tied.add((finger.name, side))
+                elif up:
+                    block.ties.append(Rect(strip.x0, strip.y1 - 10, strip.x1, inner.y1))
+                    block.tied.add((finger.name, side))
+        ordered = sorted(band, key=lambda f: f.x)
+        first, last = ordered[0], ordered[-1]
+        strip = first.strips()[0]
+        if first.left == block.ring_net and (first.name, "left") not in block.tied:
+            block.ties.append(Rect(inner.x0, strip.y0, strip.x0 + 10, strip.y1))
+            block.tied.add((first.name, "left"))
+        strip = last.strips()[1]
+        if last.right == block.ring_net and (last.name, "right") not in block.tied:
+            block.ties.append(Rect(strip.x1 - 10, strip.y0, inner.x1, strip.y1))
+            block.tied.add((last.name, "right"))
+
+
+def polarity(devices: list[Dev], group: str) -> str:
+    kinds = {"p" if d.model.startswith("pfet") else "n" for d in devices}
+    if len(kinds) != 1:
+        raise LayoutError(f"group {group} mixes nMOS and pMOS devices; give each its own group")
+    return kinds.pop()
+
+
+def _chunks(items: list, count: int) -> list[list]:
+    size = math.ceil(len(items) / count) if items else 0
+    return [items[i * size:(i + 1) * size] for i in range(count)]
+
+
+def _stack(bands: list[list[Finger]]) -> list[list[Finger]]:
+    bands = [b for b in bands if b]
+    if len(bands) >= 2:
+        bands[-1] = [flipped(f) for f in bands[-1]]
+    return bands
+
+
+def generic_block(name: str, devices: list[Dev], variants: dict, ring_net: str, kind: str,
+                  count: int) -> Block:
+    fingers = [make_finger(dev, i, variants, flip=bool(i % 2))
+               for dev in devices for i in range(dev.fingers)]
+    total = band_width(fingers)
+    bands: list[list[Finger]] = [[]]
+    for finger in fingers:
+        if bands[-1] and len(bands) < count and band_width(bands[-1] + [finger]) > total / count + 200:
+            bands.append([])
+        bands[-1].append(finger)
+    return block_from_bands(name, kind, _stack(bands), ring_net)
+
+
+def symmetric_block(name: str, devices: list[Dev], variants: dict, ring_net: str, kind: str,
+                    count: int) -> Block:
+    """Pairs mirrored about the block's centre, unpaired devices in the middle."""
+    pairs, singles = pairs_of(devices)
+    left: list[Finger] = []
+    right: list[Finger] = []
+    for first, second in pairs:
+        for i in range(first.fingers):
+            left.append(make_finger(first, i, variants, flip=bool(i % 2)))
+            right.append(make_finger(second, i, variants, flip=not i % 2))
+    middle = [make_finger(dev, i, variants, flip=bool(i % 2))
+              for dev in singles for i in range(dev.fingers)]
+    bands = []
+    for lefts, mids, rights in zip(_chunks(left, count), _chunks(middle, count), _chunks(right, count)):
+        bands.append(list(reversed(lefts)) + mids + rights)
+    block = block_from_bands(name, kind, _stack(bands), ring_net)
+    block.axis = True
+    return block
+
+
+def quad_block(devices: list[Dev], variants: dict, ring_net: str) -> Block:
+    if len({(d.key, d.fingers) for d in devices}) != 1:
+        raise LayoutError("the quad's four devices must share W, L and finger count")
+    if polarity(devices, QUAD_GROUP) != "n":
+        raise LayoutError("the quad is drawn for nMOS devices only")
+    by_name = {d.name: d for d in devices}
+    rows = quad_rows([d.name for d in devices], devices[0].fingers)
+    dummy = Dev("DUMMY", devices[0].model, ring_net, ring_net, ring_net, ring_net,
+                devices[0].w, devices[0].l, 1, QUAD_GROUP)
+    bands = []
+    for r, row in enumerate(rows):
+        count: dict[str, int] = {}
+        band = [make_finger(dummy, 0, variants, dummy=True)]
+        band[0].name = f"DUMMY_{r}_L"
+        for i, dev_name in enumerate(row):
+            count[dev_name] = count.get(dev_name, 0) + 1
+            finger = make_finger(by_name[dev_name], 0, variants, flip=i >= len(row) / 2)
+            finger.name = f"{dev_name}_{r}_{count[dev_name]}"
+            band.append(finger)
+        end = make_finger(dummy, 0, variants, dummy=True)
+        end.name = f"DUMMY_{r}_R"
+        band.append(end)
+        bands.append(band)
+    block = block_from_bands(QUAD_GROUP, "n", _stack(bands), ring_net)
+    block.axis = True
+    block.quad_rows = [list(rows[0]), list(rows[1])]
+    return block
+
+
+def cap_block(name: str, caps: list[Cap], variants: dict, columns: int = 2) -> Block:
+    """Capacitors in columns of two; bottom contacts face each other in the middle."""
+    count = len(caps)
+    columns = min(columns, count)
+    rows = math.ceil(count / columns)
+    order = list(caps)
+    if count == 4 and columns == 2:
+        # the pairs that are compared sit on the diagonals
+        order = [caps[0], caps[1], caps[3], caps[2]]
+    width = max(variants[c.key].width for c in caps)
+    height = max(variants[c.key].height for c in caps)
+    placed = []
+    for index, cap in enumerate(order):
+        r, c = divmod(index, columns)
+        variant = variants[cap.key]
+        sideways = c % 2 == 1
+        if sideways:
+            variant = variant.mirrored(True, False)
+        pair_x = (c // 2) * (2 * width + CAP_FACING_GAP + CAP_GAP)
+        x = pair_x + (width + CAP_FACING_GAP if sideways else width - variant.width)
+        y = (rows - 1 - r) * (height + CAP_GAP)
+        placed.append(CapPlaced(cap.name, variant, x, y, cap.top, cap.bottom, sideways))
+    block = Block(name, "cap", caps=placed)
+    box = bounding([c.box for c in placed])
+    # room on both sides for the metal4 leads of the top plates down to metal3
+    block.box = Rect(box.x0 - CAP_ACCESS, box.y0, box.x1 + CAP_ACCESS, box.y1)
+    return block
+
+
+# FLOORPLAN
+@dataclass
+class Plan:
+    cell: str
+    ports: list[str]
+    blocks: list[Block]
+    outer: Rect  # outer edge of the outer ring
+    ring_net: str
+    rows: int  # metal2 tracks, y = k * ROW
+    columns: list[int]
+    quad_rows: list[list[str]] = field(default_factory=list)
+
+    @property
+    def area_um2(self) -> float:
+        return self.outer.width * self.outer.height / 1e6
+
+
+def supply_nets(devices: list[Dev]) -> tuple[str, dict[str, str]]:
+    """The substrate net, and each pMOS group's well net."""
+    n_bodies = {d.b for d in devices if d.model.startswith("nfet")}
+    if len(n_bodies) > 1:
+        raise LayoutError(f"nMOS bodies on several nets ({', '.join(sorted(n_bodies))}); "
+                          "only one substrate net can be drawn")
+    substrate = n_bodies.pop() if n_bodies else "VSS"
+    wells: dict[str, str] = {}
+    for dev in devices:
+        if dev.model.startswith("pfet") and wells.setdefault(dev.group, dev.b) != dev.b:
+            raise LayoutError(f"group {dev.group} holds pMOS devices with different bodies")
+    return substrate, wells
+
+
+def block_options(devices: list[Dev], caps: list[Cap], variants: dict) -> tuple[list[list[Block]], str]:
+    """Every group as a few blocks of different aspect, narrowest last."""
+    substrate, wells = supply_nets(devices)
+    groups: dict[str, list[Dev]] = {}
+    for dev in devices:
+        groups.setdefault(dev.group, []).append(dev)
+    options = []
+    for name, members in groups.items():
+        kind = polarity(members, name)
+        net = substrate if kind == "n" else wells[name]
+        fingers = sum(d.fingers for d in members)
+        if name == QUAD_GROUP:
+            shapes = [quad_block(members, variants, net)]
+        elif any(word in name.lower() for word in AXIS_WORDS) and pairs_of(members)[0]:
+            shapes = [symmetric_block(name, members, variants, net, kind, n)
+                      for n in range(1, min(4, fingers) + 1)]
+        else:
+            shapes = [generic_block(name, members, variants, net, kind, n)
+                      for n in range(1, min(6, fingers) + 1)]
+        options.append(_distinct(shapes))
+    cap_groups: dict[str, list[Cap]] = {}
+    for cap in caps:
+        cap_groups.setdefault(cap.group, []).append(cap)
+    for name, members in cap_groups.items():
+        shapes = [cap_block(name, members, variants, n) for n in sorted({1, 2, len(members)})]
+        for block in shapes:
+            block.axis = name == MAIN_CAP_GROUP
+        if name == MAIN_CAP_GROUP:
+            shapes = [cap_block(name, members, variants, 2)]
+            shapes[0].axis = True
+        options.append(_distinct(shapes))
+    return options, substrate
+
+
+def _distinct(shapes: list[Block]) -> list[Block]:
+    seen = {}
+    for block in shapes:
+        seen.setdefault((block.box.width, block.box.height), block)
+    return sorted(seen.values(), key=lambda b: -b.box.width)
+
+
+def gap_between(a: Block, b: Block) -> int:
+    if a.kind == "cap" or b.kind == "cap":
+        return CAP_CLEAR
+    if a.kind == "p" and b.kind == "p":
+        return 0 if a.ring_net == b.ring_net else WELL_GAP
+    return BLOCK_GAP
+
+
+def plan_layout(sizing, variants: dict, width_um: float | None = None) -> Plan:
+    cell, ports, devices, caps = normalise(sizing)
+    if not devices and not caps:
+        raise LayoutError("the sizing holds no devices")
+    options, substrate = block_options(devices, caps, variants)
+    widest_axis = max((min(o.box.width for o in opts) for opts in options if opts[0].axis), default=0)
+    start = max(widest_axis, 8000)
+    widths = [int(width_um * 1000)] if width_um else list(range(start, start + 16001, 640))
+    best = None
+    for width in widths:
+        blocks = _pack(options, width)
+        if blocks is None:
+            continue
+        plan = _close(cell, ports, _separate(blocks), substrate)
+        if best is None or plan.area_um2 < best.area_um2:
+            best = plan
+    if best is None:
+        raise LayoutError("no floorplan holds the blocks")
+    return best
+
+
+def _pick(options: list[Block], room: int) -> Block | None:
+    fitting = [b for b in options if b.box.width <= room]
+    if not fitting:
+        return None
+    return min(fitting, key=lambda b: (b.box.height, b.box.width))
+
+
+def _pack(options: list[list[Block]], width: int) -> list[Block] | None:
+    """Axis blocks stacked on the centre line, then every other block as high and as far
+    left as it goes (bottom-left fill from the top)."""
+    axis = sorted([opts for opts in options if opts[0].axis], key=_axis_rank)
+    others = sorted([opts for opts in options if not opts[0].axis],
+                    key=lambda opts: -min(b.box.width * b.box.height for b in opts))
+    placed: list[Block] = []
+    top = 0
+    for opts in axis:
+        centre = _pick(opts, width)
+        if centre is None:
+            return None
+        block = _put(centre, (width - centre.box.width) // 2, top)
+        while any(_too_close(b, block) for b in placed):
+            block = block.moved(0, -ROW)
+        placed.append(block)
+        top = block.box.y0
+    for opts in others:
+        best = None
+        for option in opts:
+            if option.box.width > width:
+                continue
+            xs = {0, width - option.box.width}
+            tops = {0}
+            for b in placed:
+                for gap in (BLOCK_GAP, CAP_CLEAR, WELL_GAP):
+                    xs.add(b.box.x1 + gap)
+                    xs.add(b.box.x0 - gap - option.box.width)
+                    tops.add(b.box.y0 - gap)
+                tops.add(b.box.y1)
+            for x in xs:
+                if x < 0 or x + option.box.width > width:
+                    continue
+                for y_top in sorted(tops, reverse=True):
+                    moved = _put(option, x, y_top)
+                    if moved.box.y1 > 0 or any(_too_close(b, moved) for b in placed):
+                        continue
+                    depth = min(moved.box.y0, min(b.box.y0 for b in placed))
+                    score = (-depth, -moved.box.y1, x)
+                    if best is None or score < best[0]:
+                        best = (score, moved)
+                    break
+        if best is None:
+            return None
+        placed.append(best[1])
+    return placed
+
+
+def _axis_rank(opts: list[Block]) -> tuple:
+    block = opts[0]
+    name = block.name.lower()
+    if block.kind == "cap":
+        return (0, name)
+    if block.name == QUAD_GROUP:
+        return (1, name)
+    for i, word in enumerate(AXIS_WORDS):
+        if word in name:
+            return (2 + i, name)
+    return (9, name)
+
+
+def _put(block: Block, x: int, top: int) -> Block:
+    """Move a block so its box starts at x and ends below top, on the track grid."""
+    dy = (top - block.box.height) - block.box.y0
+    dy = -ceil_to(-dy, ROW)  # down to the grid so gate contacts stay on tracks
+    return block.moved((x - block.box.x0) // GRID * GRID, dy)
+
+
+def _separate(blocks: list[Block]) -> list[Block]:
+    """Push blocks down until every pair keeps its gap; fingers stay on the track grid."""
+    result: list[Block] = []
+    for block in sorted(blocks, key=lambda b: -b.box.y1):
+        moved = block
+        for _ in range(400):
+            if not any(_too_close(b, moved) for b in result):
+                break
+            moved = moved.moved(0, -ROW)
+        else:
+            raise LayoutError(f"block {block.name} cannot be placed")
+        result.append(moved)
+    return result
+
+
+def _too_close(a: Block, b: Block) -> bool:
+    gap = gap_between(a, b)
+    return a.box.grown(gap).overlaps(b.box) if gap else a.box.overlaps(b.box)
+
+
+OUTER_CLEAR = 300
+
+
+def _close(cell, ports, blocks: list[Block], substrate: str) -> Plan:
+    box = bounding([b.box for b in blocks])
+    outer = box.grown(OUTER_CLEAR + RING_WIDTH)
+    dy = ceil_to(-outer.y0, ROW)
+    blocks = [b.moved(-outer.x0, dy) for b in blocks]
+    outer = Rect(0, 0, outer.width, outer.y1 + dy)
+    rows = outer.y1 // ROW + 1
+    columns = list(range(COL, outer.x1 - COL // 2, COL))
+    plan = Plan(cell, ports, blocks, outer, substrate, rows, columns)
+    quad = [b for b in blocks if b.name == QUAD_GROUP]
+    if quad:
+        plan.quad_rows = quad[0].quad_rows
+    return plan

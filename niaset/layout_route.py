@@ -1,0 +1,473 @@
+"""Track router: metal2 rows, metal3 columns and metal4 rows, negotiated congestion."""
+
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+from niaset.layout_geometry import LayoutError, Rect
+from niaset.layout_place import ROW, VIA1_HALF, VIA1_LONG, Plan, extension, strip_offsets
+
+# Pads and wires, half sizes in nm, as the Magic contact types need them.
+VIA2_HALF = 140
+VIA2_M2_LONG = 185
+VIA2_M3_HALF = 165
+VIA3_HALF = 160
+VIA3_M3_LONG = 190
+VIA3_M4_HALF = 165
+M2_HALF = 140  # as tall as a via2 pad, so pads leave no notches
+M3_HALF = 165
+M4_HALF = 165
+SPACE = {"m2": 140, "m3": 300, "m4": 300}
+WIDE_SPACE = 400
+CAPM_TO_M3 = 1340
+
+VIA_COST = 900
+RESERVED_COST = 4000
+MAX_PASSES = 60
+
+
+@dataclass
+class Node:
+    layer: str  # m2, m3 or m4
+    track: int  # row index for m2 and m4, column index for m3
+    pos: int  # x on a row, y on a column
+    x: int
+    y: int
+    extent: int  # half length along the track of the largest pad it may carry
+    kind: str = "track"  # track, pin (via1), capbot (via2 into a plate), captop (metal4 plate)
+    owner: str = ""  # net of a pin
+    plate: Rect | None = None
+
+
+@dataclass
+class Terminal:
+    net: str
+    name: str
+    nodes: list[int]
+    strip: bool = True  # metal1 pad along a vertical strip, else across a gate contact
+    reach: dict[int, Rect] = field(default_factory=dict)  # metal1 a node needs beyond the strip
+
+
+@dataclass
+class Routing:
+    nodes: list[Node]
+    paths: dict[str, set[int]] = field(default_factory=dict)
+    edges: dict[str, set[tuple[int, int]]] = field(default_factory=dict)
+    terminals: list[Terminal] = field(default_factory=list)
+    passes: int = 0
+
+
+class Graph:
+    def __init__(self) -> None:
+        self.nodes: list[Node] = []
+        self.adj: list[list[tuple[int, int, bool]]] = []  # (neighbour, cost, is_via)
+        self.near: list[list[int]] = []
+
+    def add(self, node: Node) -> int:
+        self.nodes.append(node)
+        self.adj.append([])
+        self.near.append([])
+        return len(self.nodes) - 1
+
+    def link(self, a: int, b: int, cost: int, via: bool = False) -> None:
+        self.adj[a].append((b, cost, via))
+        self.adj[b].append((a, cost, via))
+
+
+def _blocked_m3(x: int, y: int, plan: Plan) -> bool:
+    pad = Rect(x - VIA2_M3_HALF, y - VIA3_M3_LONG, x + VIA2_M3_HALF, y + VIA3_M3_LONG)
+    for block in plan.blocks:
+        for cap in block.caps:
+            if pad.overlaps(cap.place(cap.variant.capm()).grown(CAPM_TO_M3)):
+                return True
+            if pad.overlaps(cap.place(cap.variant.plate()).grown(WIDE_SPACE)):
+                return True
+    return False
+
+
+def _m4_keepout(plan: Plan) -> list[Rect]:
+    return [cap.place(m4).grown(WIDE_SPACE - 10) for block in plan.blocks for cap in block.caps
+            for m4 in cap.variant.shapes("m4")]
+
+
+def _blocked_m4(x: int, y: int, plan: Plan) -> bool:
+    pad = Rect(x - VIA3_M4_HALF, y - VIA3_M4_HALF, x + VIA3_M4_HALF, y + VIA3_M4_HALF)
+    for block in plan.blocks:
+        for cap in block.caps:
+            for m4 in cap.variant.shapes("m4"):
+                if pad.overlaps(cap.place(m4).grown(WIDE_SPACE)):
+                    return True
+    return False
+
+
+def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
+    graph = Graph()
+    inner = plan.outer
+    rows = [k for k in range(plan.rows) if 0 < k * ROW < inner.y1]
+    columns = plan.columns
+    pins_by_row: dict[int, list[tuple[int, str, str, str, Rect | None]]] = {}
+    terminals: list[Terminal] = []
+    pending: list[tuple[str, str, list[tuple[int, int, str]], bool]] = []
+    reaches: dict[tuple[int, int], Rect] = {}
+
+    def want(net, name, spots, strip=True):
+        pending.append((net, name, spots, strip))
+
+    # DEVICE TERMINALS
+    for block in plan.blocks:
+        for finger in block.fingers:
+            gate = finger.gate_pad()
+            if gate.cy % ROW:
+                raise LayoutError(f"{finger.name}: gate contact is off the track grid")
+            k_gate = gate.cy // ROW
+            offsets = strip_offsets(finger.variant)
+            if not offsets:
+                raise LayoutError(f"{finger.name}: no track crosses its strips")
+            reach = extension(finger.variant)
+            left, right = finger.strips()
+            for side, strip, net in (("left", left, finger.left), ("right", right, finger.right)):
+                if (finger.name, side) in block.tied:
+                    continue
+                spots = [(k_gate + off // ROW, strip.cx, "pin") for off in offsets]
+                if side == "right" and reach is not None:
+                    k = k_gate + reach[0] // ROW
+                    spots.append((k, strip.cx, "pin"))
+                    reaches[(k, strip.cx)] = finger.place(reach[1])
+                want(net, f"{finger.name}.{side}", spots)
+            want(finger.gate, f"{finger.name}.gate", [(k_gate, gate.cx, "pin")], strip=False)
+        # RINGS
+        if block.ring is not None:
+            want(block.ring_net, f"{block.name}.ring", _ring_spots(block.ring, rows))
+        # CAPACITORS
+        for cap in block.caps:
+            plate = cap.place(cap.variant.plate())
+            capm = cap.place(cap.variant.capm())
+            contact = cap.place(cap.variant.bottom_contact())
+            x = (capm.x1 + 400) if contact.x0 > capm.x1 else (capm.x0 - 400)
+            spots = [(k, x, "capbot") for k in rows
+                     if plate.y0 + 300 <= k * ROW - VIA2_HALF and k * ROW + VIA2_HALF <= plate.y1 - 300]
+            want(cap.bottom, f"{cap.name}.bottom", spots)
+            top = cap.place(cap.variant.top_plate())
+            edge = (top.x0 + 200) if contact.x0 > capm.x1 else (top.x1 - 200)
+            spots = [(k, edge, "captop") for k in rows if k % 2 == 0
+                     and top.y0 + 200 <= k * ROW - M4_HALF and k * ROW + M4_HALF <= top.y1 - 200]
+            want(cap.top, f"{cap.name}.top", [(k, edge, "captop:" + str(id(top))) for k, edge, _ in spots])
+            for k, _, _ in spots:
+                pins_by_row.setdefault(("m4", k), []).append((edge, "captop", cap.top, f"{cap.name}.top", top))
+    want(plan.ring_net, "outer.ring", _ring_spots(plan.outer, rows))
+
+    for net, name, spots, strip in pending:
+        for k, x, kind in spots:
+            if kind.startswith("captop"):
+                continue
+            pins_by_row.setdefault(("m2", k), []).append((x, kind, net, name, None))
+
+    # NODES
+    index: dict[tuple, int] = {}
+    m2_rows: dict[int, list[int]] = {}
+    for k in rows:
+        y = k * ROW
+        items = [(x, "track", "", "", None) for x in columns]
+        items += pins_by_row.get(("m2", k), [])
+        for x, kind, net, name, plate in sorted(items, key=lambda t: t[0]):
+            key = ("m2", k, x, net if kind != "track" else "")
+            if key in index:
+                continue
+            extent = VIA1_HALF if kind == "pin" else VIA2_M2_LONG
+            node = graph.add(Node("m2", k, x, x, y, extent, kind, net))
+            index[key] = node
+            m2_rows.setdefault(k, []).append(node)
+    m3_cols: dict[int, list[int]] = {}
+    for j, x in enumerate(columns):
+        for k in rows:
+            y = k * ROW
+            if _blocked_m3(x, y, plan):
+                continue
+            node = graph.add(Node("m3", j, y, x, y, VIA3_M3_LONG))
+            index[("m3", j, k)] = node
+            m3_cols.setdefault(j, []).append(node)
+    m4_rows: dict[int, list[int]] = {}
+    for k in rows:
+        if k % 2:
+            continue
+        y = k * ROW
+        items = [(x, "track", "", "", None) for x in columns if not _blocked_m4(x, y, plan)]
+        items += pins_by_row.get(("m4", k), [])
+        for x, kind, net, name, plate in sorted(items, key=lambda t: t[0]):
+            node = graph.add(Node("m4", k, x, x, y, VIA3_M4_HALF, kind, net, plate))
+            if kind == "captop":
+                index[("captop", k, x, net)] = node
+            else:
+                index[("m4", k, x)] = node
+            m4_rows.setdefault(k, []).append(node)
+
+    # EDGES
+    for track_nodes in m2_rows.values():
+        for a, b in zip(track_nodes, track_nodes[1:]):
+            graph.link(a, b, graph.nodes[b].pos - graph.nodes[a].pos)
+    m4_keepout = _m4_keepout(plan)
+    for track_nodes in m4_rows.values():
+        for a, b in zip(track_nodes, track_nodes[1:]):
+            na, nb = graph.nodes[a], graph.nodes[b]
+            wire = Rect(na.x, na.y - M4_HALF, nb.x, nb.y + M4_HALF)
+            if na.kind == "captop" or nb.kind == "captop":
+                plate = na.plate if na.kind == "captop" else nb.plate
+                # a plate is left on its outer side only
+                inside = wire.overlaps(Rect(plate.x0 + 300, plate.y0, plate.x1 - 300, plate.y1))
+                if inside or any(wire.overlaps(k) for k in m4_keepout if not k.overlaps(plate)):
+                    continue
+            elif any(wire.overlaps(k) for k in m4_keepout):
+                continue
+            graph.link(a, b, nb.pos - na.pos)
+    for track_nodes in m3_cols.values():
+        for a, b in zip(track_nodes, track_nodes[1:]):
+            if graph.nodes[b].pos - graph.nodes[a].pos == ROW:
+                graph.link(a, b, ROW)
+    for j, x in enumerate(columns):
+        for k in rows:
+            m3 = index.get(("m3", j, k))
+            if m3 is None:
+                continue
+            m2 = index.get(("m2", k, x, ""))
+            if m2 is not None:
+                graph.link(m2, m3, VIA_COST, via=True)
+            m4 = index.get(("m4", k, x))
+            if m4 is not None:
+                graph.link(m3, m4, VIA_COST, via=True)
+
+    # NEIGHBOURS TOO CLOSE TO CARRY TWO NETS
+    for layer, tracks in (("m2", m2_rows), ("m3", m3_cols), ("m4", m4_rows)):
+        space = SPACE[layer]
+        for track_nodes in tracks.values():
+            for i, a in enumerate(track_nodes):
+                na = graph.nodes[a]
+                for b in track_nodes[i + 1:]:
+                    nb = graph.nodes[b]
+                    reach_a = _reach(na)
+                    reach_b = _reach(nb)
+                    if nb.pos - na.pos >= reach_a + reach_b + space:
+                        break
+                    graph.near[a].append(b)
+                    graph.near[b].append(a)
+
+    for net, name, spots, strip in pending:
+        nodes = []
+        terminal = Terminal(net, name, nodes, strip)
+        for k, x, kind in spots:
+            if kind.startswith("captop"):
+                nodes.append(index[("captop", k, x, net)])
+            else:
+                nodes.append(index[("m2", k, x, net)])
+                if (k, x) in reaches and strip:
+                    terminal.reach[nodes[-1]] = reaches[(k, x)]
+        terminals.append(terminal)
+    return graph, terminals
+
+
+def _reach(node: Node) -> int:
+    if node.kind == "captop" and node.plate is not None:
+        return max(node.x - node.plate.x0, node.plate.x1 - node.x) + WIDE_SPACE - SPACE["m4"]
+    return node.extent
+
+
+def _ring_spots(ring: Rect, rows: list[int]) -> list[tuple[int, int, str]]:
+    from niaset.layout_place import RING_WIDTH
+    spots = []
+    for k in rows:
+        y = k * ROW
+        if ring.y0 + RING_WIDTH + 200 <= y <= ring.y1 - RING_WIDTH - 200:
+            spots.append((k, ring.x0 + RING_WIDTH // 2, "pin"))
+            spots.append((k, ring.x1 - RING_WIDTH // 2, "pin"))
+    return spots
+
+
+# NEGOTIATED ROUTING
+class Router:
+    def __init__(self, graph: Graph, terminals: list[Terminal]):
+        self.graph = graph
+        self.terminals = terminals
+        self.count = len(graph.nodes)
+        self.history = [0.0] * self.count
+        self.users: list[dict[str, int]] = [dict() for _ in range(self.count)]
+        self.pin_owner: list[str] = [""] * self.count
+        for terminal in terminals:
+            for n in terminal.nodes:
+                if graph.nodes[n].kind in ("pin", "capbot", "captop"):
+                    self.pin_owner[n] = terminal.net
+        self.nets: dict[str, list[Terminal]] = {}
+        for terminal in terminals:
+            self.nets.setdefault(terminal.net, []).append(terminal)
+        self.paths: dict[str, set[int]] = {}
+        self.edges: dict[str, set[tuple[int, int]]] = {}
+        self.pres_fac = 0.5
+
+    def occupy(self, net: str, nodes: set[int], sign: int) -> None:
+        for n in nodes:
+            users = self.users[n]
+            users[net] = users.get(net, 0) + sign
+            if users[net] <= 0:
+                del users[net]
+
+    def pressure(self, net: str, n: int) -> int:
+        users = self.users
+        others = [u for u in users[n] if u != net]
+        for m in self.graph.near[n]:
+            if users[m]:
+                others.extend(u for u in users[m] if u != net)
+        return len(set(others)) if others else 0
+
+    def node_cost(self, net: str, n: int) -> float:
+        cost = 1.0 + self.history[n]
+        pres = self.pressure(net, n)
+        owner = self.pin_owner[n]
+        extra = RESERVED_COST if owner and owner != net else 0
+        return cost * (1.0 + self.pres_fac * pres) * 300 + extra
+
+    def route_net(self, net: str) -> bool:
+        terminals = [t for t in self.nets[net] if t.nodes]
+        if len(terminals) < 2:
+            self.paths[net] = set(terminals[0].nodes[:1]) if terminals else set()
+            self.edges[net] = set()
+            return True
+        nodes_of = self.graph.nodes
+        first = min(terminals, key=lambda t: (nodes_of[t.nodes[0]].x, nodes_of[t.nodes[0]].y))
+        tree: set[int] = set()
+        edges: set[tuple[int, int]] = set()
+        remaining = [t for t in terminals if t is not first]
+        targets = set(first.nodes)
+        seeded = False
+        while remaining:
+            box = self._box(tree if seeded else targets)
+            remaining.sort(key=lambda t: self._distance(t, box))
+            terminal = remaining.pop(0)
+            path = self.search(net, terminal.nodes, tree if seeded else targets)
+            if path is None:
+                return False
+            tree.update(path)
+            for a, b in zip(path, path[1:]):
+                edges.add((min(a, b), max(a, b)))
+            seeded = True
+        self.paths[net] = tree
+        self.edges[net] = edges
+        return True
+
+    def _box(self, nodes: set[int]) -> tuple[int, int, int, int]:
+        xs = [self.graph.nodes[n].x for n in nodes]
+        ys = [self.graph.nodes[n].y for n in nodes]
+        return min(xs), min(ys), max(xs), max(ys)
+
+    def _distance(self, terminal: Terminal, box) -> int:
+        node = self.graph.nodes[terminal.nodes[0]]
+        dx = max(box[0] - node.x, 0, node.x - box[2])
+        dy = max(box[1] - node.y, 0, node.y - box[3])
+        return dx + dy
+
+    def search(self, net: str, sources: list[int], targets: set[int]) -> list[int] | None:
+        graph = self.graph
+        nodes = graph.nodes
+        box = self._box(targets)
+        best: dict[tuple[int, bool], float] = {}
+        parent: dict[tuple[int, bool], tuple[int, bool] | None] = {}
+        heap: list[tuple[float, float, int, bool]] = []
+        cost_cache: dict[int, float] = {}
+
+        def cost_of(n: int) -> float:
+            value = cost_cache.get(n)
+            if value is None:
+                value = self.node_cost(net, n)
+                cost_cache[n] = value
+            return value
+
+        def guess(n: int) -> int:
+            node = nodes[n]
+            dx = max(box[0] - node.x, 0, node.x - box[2])
+            dy = max(box[1] - node.y, 0, node.y - box[3])
+            return dx + dy
+
+        for s in sources:
+            owner = self.pin_owner[s]
+            if owner and owner != net:
+                continue
+            g = cost_of(s)
+            state = (s, False)
+            best[state] = g
+            parent[state] = None
+            heapq.heappush(heap, (g + guess(s), g, s, False))
+        while heap:
+            f, g, n, fresh = heapq.heappop(heap)
+            state = (n, fresh)
+            if g > best.get(state, float("inf")):
+                continue
+            if n in targets and not (fresh and nodes[n].layer == "m3"):
+                path = []
+                cursor: tuple[int, bool] | None = state
+                while cursor is not None:
+                    path.append(cursor[0])
+                    cursor = parent[cursor]
+                return path[::-1]
+            node = nodes[n]
+            for m, step, via in graph.adj[n]:
+                if via and fresh:
+                    continue  # a metal3 piece between two vias needs some length
+                target = nodes[m]
+                if target.kind == "captop" and self.pin_owner[m] != net:
+                    continue
+                next_fresh = via and target.layer == "m3"
+                g2 = g + step + cost_of(m)
+                key = (m, next_fresh)
+                if g2 < best.get(key, float("inf")):
+                    best[key] = g2
+                    parent[key] = state
+                    heapq.heappush(heap, (g2 + guess(m), g2, m, next_fresh))
+        return None
+
+    def conflicts(self) -> dict[str, int]:
+        found: dict[str, int] = {}
+        for n in range(self.count):
+            users = self.users[n]
+            if not users:
+                continue
+            nets = set(users)
+            for m in self.graph.near[n]:
+                nets.update(self.users[m])
+            if len(nets) > 1:
+                for net in nets:
+                    found[net] = found.get(net, 0) + 1
+        return found
+
+    def run(self) -> int:
+        order = sorted(self.nets, key=lambda net: -len(self.nets[net]))
+        for net in order:
+            if not self.route_net(net):
+                raise LayoutError(f"net {net} cannot be routed")
+            self.occupy(net, self.paths[net], +1)
+        for passes in range(1, MAX_PASSES + 1):
+            clash = self.conflicts()
+            if not clash:
+                return passes
+            for n in range(self.count):
+                users = self.users[n]
+                nets = set(users)
+                for m in self.graph.near[n]:
+                    nets.update(self.users[m])
+                if len(nets) > 1 and users:
+                    self.history[n] += 0.4
+            self.pres_fac *= 1.5
+            for net in sorted(clash, key=lambda name: -clash[name]):
+                self.occupy(net, self.paths[net], -1)
+                if not self.route_net(net):
+                    raise LayoutError(f"net {net} cannot be routed")
+                self.occupy(net, self.paths[net], +1)
+        clash = self.conflicts()
+        if not clash:
+            return MAX_PASSES
+        raise LayoutError(f"routing did not converge in {MAX_PASSES} passes; "
+                          f"nets still crossing: {', '.join(sorted(clash))}")
+
+
+def route(plan: Plan) -> Routing:
+    graph, terminals = build_graph(plan)
+    router = Router(graph, terminals)
+    passes = router.run()
+    return Routing(graph.nodes, router.paths, router.edges, terminals, passes)

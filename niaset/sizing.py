@@ -1,0 +1,314 @@
+"""Load and check a sizing file (JSON).
+
+A sizing file describes one block: its cell name, the kit, the ports in
+order, the transistors and the MIM capacitors. ``load_sizing`` returns a
+``Sizing`` or raises ``SizingError`` with one message that names the file,
+the device and what is allowed.
+
+Format::
+
+    {
+      "cell": "comparator",
+      "kit": "sky130A",
+      "ports": ["VDD", "VSS", ...],
+      "devices": [
+        {"name": "MINP", "model": "nfet_01v8_lvt",
+         "d": "DX", "g": "GINP", "s": "SA", "b": "VSS",
+         "w": 2.0, "l": 1.0, "fingers": 8, "group": "quad"}, ...],
+      "capacitors": [
+        {"name": "CINP", "model": "cap_mim_m3_1", "top": "GINP",
+         "bottom": "PINP", "w": 9.0, "l": 9.0, "group": "caps"}, ...]
+    }
+
+Sizes are in um; ``w`` is the width of one finger. ``fingers`` is optional
+for capacitors (default 1).
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from niaset import NiasetError, kit
+
+TOP_KEYS = ("cell", "kit", "ports", "devices", "capacitors")
+DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "fingers", "group")
+CAP_KEYS = ("name", "model", "top", "bottom", "w", "l", "group")
+CAP_OPTIONAL = ("fingers",)
+
+# Names that can stand in a SPICE line: no spaces, no '=' or parentheses.
+_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+_NET = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.\[\]<>#:/+-]*$")
+
+
+class SizingError(NiasetError):
+    """A sizing file that cannot be used, with one clear message."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float  # noqa: E741 - the kit's own parameter name
+    fingers: int
+    group: str
+
+    @property
+    def kit_model(self) -> str:
+        return kit.kit_model(self.model)
+
+    @property
+    def nets(self) -> tuple[str, str, str, str]:
+        return (self.d, self.g, self.s, self.b)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    w: float
+    l: float  # noqa: E741
+    fingers: int
+    group: str
+
+    @property
+    def kit_model(self) -> str:
+        return kit.kit_model(self.model)
+
+    @property
+    def nets(self) -> tuple[str, str]:
+        return (self.top, self.bottom)
+
+
+@dataclass(frozen=True)
+class Sizing:
+    path: Path
+    cell: str
+    kit: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+    capacitors: tuple[Capacitor, ...]
+
+    @property
+    def kit_root(self) -> Path:
+        return kit.kit_root(self.kit)
+
+    def nets(self) -> set[str]:
+        """Every net that a device or capacitor terminal names."""
+        found: set[str] = set()
+        for item in (*self.devices, *self.capacitors):
+            found.update(item.nets)
+        return found
+
+
+def _fmt(value: object) -> str:
+    """A value as the file has it, for messages."""
+    if isinstance(value, str):
+        return repr(value)
+    try:
+        return json.dumps(value)
+    except (TypeError, ValueError):
+        return repr(value)
+
+
+class _Checker:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, where: str | None, message: str) -> SizingError:
+        prefix = f"{self.path}: " if where is None else f"{self.path}: {where}: "
+        return SizingError(prefix + message)
+
+    def keys(self, obj: object, where: str, required: tuple[str, ...],
+             optional: tuple[str, ...] = ()) -> dict:
+        if not isinstance(obj, dict):
+            raise self.fail(where, f"must be a JSON object, got {_fmt(obj)}")
+        missing = [k for k in required if k not in obj]
+        if missing:
+            raise self.fail(
+                where,
+                f"missing key{'s' if len(missing) > 1 else ''} {', '.join(missing)} "
+                f"(needs {', '.join(required)}"
+                + (f"; optional {', '.join(optional)}" if optional else "")
+                + ")",
+            )
+        unknown = [k for k in obj if k not in required and k not in optional]
+        if unknown:
+            raise self.fail(
+                where,
+                f"unknown key{'s' if len(unknown) > 1 else ''} {', '.join(map(str, unknown))} "
+                f"(allowed: {', '.join(required + optional)})",
+            )
+        return obj
+
+    def name(self, value: object, where: str | None, what: str) -> str:
+        if not isinstance(value, str) or not _NAME.match(value):
+            raise self.fail(
+                where,
+                f"{what} must be a name of letters, digits and '_' "
+                f"(not starting with a digit), got {_fmt(value)}",
+            )
+        return value
+
+    def net(self, value: object, where: str, what: str) -> str:
+        if not isinstance(value, str) or not _NET.match(value):
+            raise self.fail(where, f"net {what} must be a net name without spaces, got {_fmt(value)}")
+        return value
+
+    def size(self, value: object, where: str, model: str, what: str, minimum: float) -> float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise self.fail(where, f"{model} needs a number for {what} (um), got {_fmt(value)}")
+        if value < minimum:
+            raise self.fail(
+                where, f"{model} needs {what} >= {format_number(minimum)} um, got {format_number(value)}"
+            )
+        return float(value)
+
+    def fingers(self, value: object, where: str, model: str) -> int:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise self.fail(where, f"{model} needs fingers as an integer >= 1, got {_fmt(value)}")
+        return value
+
+
+def format_number(value: float) -> str:
+    """A number without trailing zeros: 2.0 -> '2', 0.150 -> '0.15'."""
+    value = float(value)
+    if value.is_integer() and abs(value) < 1e15:
+        return str(int(value))
+    return repr(value)
+
+
+def load_sizing(path: str | Path) -> Sizing:
+    """Read and check a sizing file; raise SizingError on the first problem."""
+    path = Path(path)
+    c = _Checker(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise c.fail(None, "sizing file not found") from None
+    except IsADirectoryError:
+        raise c.fail(None, "is a folder, not a sizing file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise c.fail(None, f"cannot read sizing file ({exc})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as exc:
+        raise c.fail(None, f"not valid JSON: {exc.msg} at line {exc.lineno} column {exc.colno}") from None
+
+    top = c.keys(data, "top level", TOP_KEYS)
+
+    cell = c.name(top["cell"], None, "cell")
+    kit_name = top["kit"]
+    if kit_name != kit.KIT:
+        raise c.fail(None, f"kit must be {kit.KIT!r}, got {_fmt(kit_name)}")
+    try:
+        kit.kit_root(kit_name)
+    except kit.KitError as exc:
+        raise c.fail(None, str(exc)) from None
+
+    ports_raw = top["ports"]
+    if not isinstance(ports_raw, list) or not ports_raw:
+        raise c.fail(None, f"ports must be a non-empty list of net names, got {_fmt(ports_raw)}")
+    ports: list[str] = []
+    seen_ports: dict[str, str] = {}
+    for p in ports_raw:
+        c.net(p, "ports", str(p))
+        if p.upper() in seen_ports:
+            raise c.fail("ports", f"port {p} is listed twice (each port once)")
+        seen_ports[p.upper()] = p
+        ports.append(p)
+
+    if not isinstance(top["devices"], list):
+        raise c.fail(None, f"devices must be a list, got {_fmt(top['devices'])}")
+    if not isinstance(top["capacitors"], list):
+        raise c.fail(None, f"capacitors must be a list, got {_fmt(top['capacitors'])}")
+
+    names: dict[str, tuple[str, str]] = {}
+
+    def claim(name: str, where: str, slot: str) -> None:
+        key = name.upper()  # SPICE names are case-insensitive
+        if key in names:
+            first, first_slot = names[key]
+            raise c.fail(
+                where,
+                f"duplicate name: {first_slot} is already named {first}; "
+                "names must be unique (case does not count)",
+            )
+        names[key] = (name, slot)
+
+    devices: list[Device] = []
+    for i, raw in enumerate(top["devices"]):
+        where = f"devices[{i}]"
+        if isinstance(raw, dict) and isinstance(raw.get("name"), str) and raw["name"]:
+            where = raw["name"]
+        obj = c.keys(raw, where, DEVICE_KEYS)
+        name = c.name(obj["name"], where, "name")
+        claim(name, where, f"devices[{i}]")
+        model = obj["model"]
+        if model not in kit.FETS:
+            if model in kit.CAPS:
+                raise c.fail(where, f"{model} is a capacitor model; list it under capacitors")
+            raise c.fail(
+                where,
+                f"unknown device model {_fmt(model)} (allowed: {', '.join(kit.FETS)})",
+            )
+        limits = kit.FETS[model]
+        d, g, s, b = (c.net(obj[t], where, t) for t in ("d", "g", "s", "b"))
+        w = c.size(obj["w"], where, model, "w", limits.min_w)
+        l_ = c.size(obj["l"], where, model, "l", limits.min_l)
+        fingers = c.fingers(obj["fingers"], where, model)
+        group = c.name(obj["group"], where, "group")
+        devices.append(Device(name, model, d, g, s, b, w, l_, fingers, group))
+
+    caps: list[Capacitor] = []
+    for i, raw in enumerate(top["capacitors"]):
+        where = f"capacitors[{i}]"
+        if isinstance(raw, dict) and isinstance(raw.get("name"), str) and raw["name"]:
+            where = raw["name"]
+        obj = c.keys(raw, where, CAP_KEYS, CAP_OPTIONAL)
+        name = c.name(obj["name"], where, "name")
+        claim(name, where, f"capacitors[{i}]")
+        model = obj["model"]
+        if model not in kit.CAPS:
+            if model in kit.FETS:
+                raise c.fail(where, f"{model} is a transistor model; list it under devices")
+            raise c.fail(
+                where,
+                f"unknown capacitor model {_fmt(model)} (allowed: {', '.join(kit.CAPS)})",
+            )
+        limits = kit.CAPS[model]
+        top_net = c.net(obj["top"], where, "top")
+        bottom_net = c.net(obj["bottom"], where, "bottom")
+        w = c.size(obj["w"], where, model, "w", limits.min_w)
+        l_ = c.size(obj["l"], where, model, "l", limits.min_l)
+        fingers = c.fingers(obj.get("fingers", 1), where, model)
+        group = c.name(obj["group"], where, "group")
+        caps.append(Capacitor(name, model, top_net, bottom_net, w, l_, fingers, group))
+
+    if not devices and not caps:
+        raise c.fail(None, "no devices and no capacitors")
+
+    sizing = Sizing(path, cell, kit_name, tuple(ports), tuple(devices), tuple(caps))
+
+    # The port list must name exactly nets of this block: a port that no
+    # terminal uses would be a dangling pin of the subcircuit.
+    used = {n.upper() for n in sizing.nets()}
+    unused = [p for p in ports if p.upper() not in used]
+    if unused:
+        raise c.fail(
+            "ports",
+            f"port{'s' if len(unused) > 1 else ''} {', '.join(unused)} "
+            f"{'are' if len(unused) > 1 else 'is'} not connected to any device or capacitor "
+            "(ports must be nets of this block)",
+        )
+    return sizing
