@@ -2,7 +2,8 @@
 .param vd=0 vr=0.075 cmi=0.6
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
+* The run opens in the compare phase so that the boosted gates see one whole reset phase before the decision.
 vinp inp 0 {cmi+vd/2}
 vinn inn 0 {cmi-vd/2}
 vrefp refp 0 {0.6+vr/2}
@@ -53,16 +54,16 @@ foreach level 75 225 375 -75 -225 -375
     if $active = 1
       alterparam vd = $lo
       reset
-      tran 10p 3.95n
+      tran 10p 4.45n
       let vdiff = v(outp) - v(outn)
-      meas tran dlo find vdiff at=3.9n
+      meas tran dlo find vdiff at=4.4n
       let tmp = dlo gt 0
       set declo = "$&tmp"
       alterparam vd = $hi
       reset
-      tran 10p 3.95n
+      tran 10p 4.45n
       let vdiff = v(outp) - v(outn)
-      meas tran dhi find vdiff at=3.9n
+      meas tran dhi find vdiff at=4.4n
       let tmp = dhi gt 0
       set dechi = "$&tmp"
       if $declo <> $dechi
@@ -78,9 +79,9 @@ foreach level 75 225 375 -75 -225 -375
         set mid = "$&tmp"
         alterparam vd = $mid
         reset
-        tran 10p 3.95n
+        tran 10p 4.45n
         let vdiff = v(outp) - v(outn)
-        meas tran dmid find vdiff at=3.9n
+        meas tran dmid find vdiff at=4.4n
         let tmp = dmid gt 0
         set decmid = "$&tmp"
         if $decmid = $dechi

@@ -2,9 +2,10 @@
 .param vr=0.075 cmi=0.6
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-vinp inp 0 pulse({cmi+(vr+0.01)/2} {cmi+(vr-0.01)/2} 4n 50p 50p 3.95n 8n)
-vinn inn 0 pulse({cmi-(vr+0.01)/2} {cmi-(vr-0.01)/2} 4n 50p 50p 3.95n 8n)
+vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
+* The run opens in the compare phase, and each period starts at a CLK fall (0.5 ns, 4.5 ns and so on).
+vinp inp 0 pulse({cmi+(vr+0.01)/2} {cmi+(vr-0.01)/2} 4.5n 50p 50p 3.95n 8n)
+vinn inn 0 pulse({cmi-(vr+0.01)/2} {cmi-(vr-0.01)/2} 4.5n 50p 50p 3.95n 8n)
 vrefp refp 0 {0.6+vr/2}
 vrefn refn 0 {0.6-vr/2}
 vvcm vcm 0 0.6
@@ -28,21 +29,21 @@ foreach level 75 225 375 -75 -225 -375
   set vrnow = "$&tmp"
   alterparam vr = $vrnow
   reset
-  tran 10p 40n
+  tran 10p 40.5n
 
   * supply charge plus clock charge on rising edges, periods 3 to 10
   let isupply = -i(vdd)
   let iclock = -i(vclk)
   let iclockin = (iclock + abs(iclock))/2
-  meas tran qsupply integ isupply from=8n to=40n
-  meas tran qclock integ iclockin from=8n to=40n
+  meas tran qsupply integ isupply from=8.5n to=40.5n
+  meas tran qclock integ iclockin from=8.5n to=40.5n
   let tmp = (qsupply + qclock)/32e-9*1e6
   echo "iavg_ua = $&tmp"
 
   * output rises in the same periods, four each when the latch toggles
   let half = v(vdd)[0]/2
   let count = length(time)
-  let late = time[1,count-1] gt 8e-9
+  let late = time[1,count-1] gt 8.5e-9
   let high = v(outp) gt half
   let steps = high[1,count-1] - high[0,count-2]
   let tmp = floor(mean((steps gt 0)*late)*(count-1) + 0.5)

@@ -2,7 +2,8 @@
 .param vd=0 vr=0.075 cmi=0.6
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
+* The run opens in the compare phase so that the boosted gates see one whole reset phase before the decision.
 vinp inp 0 {cmi+vd/2}
 vinn inn 0 {cmi-vd/2}
 vrefp refp 0 {0.6+vr/2}
@@ -33,16 +34,16 @@ foreach level 75 -75 375 -375
   set hi = "$&tmp"
   alterparam vd = $lo
   reset
-  tran 10p 3.95n
+  tran 10p 4.45n
   let vdiff = v(outp) - v(outn)
-  meas tran dlo find vdiff at=3.9n
+  meas tran dlo find vdiff at=4.4n
   let tmp = dlo gt 0
   set declo = "$&tmp"
   alterparam vd = $hi
   reset
-  tran 10p 3.95n
+  tran 10p 4.45n
   let vdiff = v(outp) - v(outn)
-  meas tran dhi find vdiff at=3.9n
+  meas tran dhi find vdiff at=4.4n
   let tmp = dhi gt 0
   set dechi = "$&tmp"
 
@@ -58,9 +59,9 @@ foreach level 75 -75 375 -375
       set mid = "$&tmp"
       alterparam vd = $mid
       reset
-      tran 10p 3.95n
+      tran 10p 4.45n
       let vdiff = v(outp) - v(outn)
-      meas tran dmid find vdiff at=3.9n
+      meas tran dmid find vdiff at=4.4n
       let tmp = dmid gt 0
       set decmid = "$&tmp"
       if $decmid = $dechi
@@ -81,31 +82,33 @@ foreach level 75 -75 375 -375
       set vdnow = "$&tmp"
       alterparam vd = $vdnow
       reset
-      tran 10p 4.03n
+      tran 10p 4.53n
       let tmp = v(vdd)[0]/2
       set half = "$&tmp"
       meas tran tclk when v(clk)=$half rise=1
-      meas tran endp find v(outp) at=4.025n
-      meas tran endn find v(outn) at=4.025n
+      meas tran startp find v(outp) at=2.5n
+      meas tran startn find v(outn) at=2.5n
+      meas tran endp find v(outp) at=4.525n
+      meas tran endn find v(outn) at=4.525n
 
       * The winner is the output high at the end of the compare phase, and its last rising crossing is taken, because the losing output can also pass half supply before the latch resolves.
       let tmp = endp gt endn
       set winp = "$&tmp"
       if $winp = 1
-        let tmp = (endp gt $half) * (v(outp)[0] lt $half)
+        let tmp = (endp gt $half) * (startp lt $half)
       else
-        let tmp = (endn gt $half) * (v(outn)[0] lt $half)
+        let tmp = (endn gt $half) * (startn lt $half)
       end
       set risen = "$&tmp"
       if $risen = 0
         echo "tdec_ns = nan"
       else
         if $winp = 1
-          meas tran tout when v(outp)=$half rise=last from=2n to=4.025n
-          meas tran loserpeak max v(outn) from=2n to=4.025n
+          meas tran tout when v(outp)=$half rise=last from=2.5n to=4.525n
+          meas tran loserpeak max v(outn) from=2.5n to=4.525n
         else
-          meas tran tout when v(outn)=$half rise=last from=2n to=4.025n
-          meas tran loserpeak max v(outp) from=2n to=4.025n
+          meas tran tout when v(outn)=$half rise=last from=2.5n to=4.525n
+          meas tran loserpeak max v(outp) from=2.5n to=4.525n
         end
         let tmp = (tout - tclk)*1e9
         echo "tdec_ns = $&tmp"

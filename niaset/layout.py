@@ -84,8 +84,10 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
                 x0, x1 = sorted((na.x, nb.x))
                 keep(net, "m2", Rect(x0, na.y - M2_HALF, x1, na.y + M2_HALF), ("m2", na.track), x0, x1)
             elif na.layer == "m3":
+                # square ends keep a short piece above the minimum area
                 y0, y1 = sorted((na.y, nb.y))
-                keep(net, "m3", Rect(na.x - M3_HALF, y0, na.x + M3_HALF, y1), ("m3", na.track), y0, y1)
+                keep(net, "m3", Rect(na.x - M3_HALF, y0 - M3_HALF, na.x + M3_HALF, y1 + M3_HALF),
+                     ("m3", na.track), y0 - M3_HALF, y1 + M3_HALF)
             else:
                 x0, x1 = sorted((na.x, nb.x))
                 if na.kind == "captop" or nb.kind == "captop":

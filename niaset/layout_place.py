@@ -19,7 +19,7 @@ WELL_GAP = 1300  # n-wells on different nets
 CAP_GAP = 1140  # capm to foreign metal3 is 1.34 um and the plate overhangs capm by 0.2 um
 CAP_FACING_GAP = 400  # plates whose bottom contacts face each other
 CAP_CLEAR = 600
-CAP_ACCESS = 1600
+CAP_ACCESS = 2600
 
 VIA1_HALF = 130
 VIA1_LONG = 160  # metal overlap of 0.03 um beyond the via1 contact on two opposite sides
@@ -631,7 +631,8 @@ def gap_between(a: Block, b: Block) -> int:
     if a.kind == "cap" or b.kind == "cap":
         return CAP_CLEAR
     if a.kind == "p" and b.kind == "p":
-        return 0 if a.ring_net == b.ring_net else WELL_GAP
+        # n-wells closer than this must be merged, whatever their nets
+        return WELL_GAP
     return BLOCK_GAP
 
 

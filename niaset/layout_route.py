@@ -301,6 +301,7 @@ class Router:
         self.paths: dict[str, set[int]] = {}
         self.edges: dict[str, set[tuple[int, int]]] = {}
         self.pres_fac = 0.5
+        self.hard = False
 
     def occupy(self, net: str, nodes: set[int], sign: int) -> None:
         for n in nodes:
@@ -320,6 +321,8 @@ class Router:
     def node_cost(self, net: str, n: int) -> float:
         cost = 1.0 + self.history[n]
         pres = self.pressure(net, n)
+        if self.hard and pres:
+            return float("inf")
         owner = self.pin_owner[n]
         extra = RESERVED_COST if owner and owner != net else 0
         return cost * (1.0 + self.pres_fac * pres) * 300 + extra
@@ -415,12 +418,33 @@ class Router:
                     continue
                 next_fresh = via and target.layer == "m3"
                 g2 = g + step + cost_of(m)
+                if g2 == float("inf"):
+                    continue
                 key = (m, next_fresh)
                 if g2 < best.get(key, float("inf")):
                     best[key] = g2
                     parent[key] = state
                     heapq.heappush(heap, (g2 + guess(m), g2, m, next_fresh))
         return None
+
+    def settle(self, clash: dict[str, int]) -> bool:
+        """Reroute crossing nets one at a time around everything else; True if any moved."""
+        moved = False
+        self.hard = True
+        try:
+            for net in sorted(clash, key=lambda name: (clash[name], name)):
+                if net not in self.conflicts():
+                    continue
+                old_paths, old_edges = self.paths[net], self.edges[net]
+                self.occupy(net, old_paths, -1)
+                if self.route_net(net):
+                    moved = True
+                else:
+                    self.paths[net], self.edges[net] = old_paths, old_edges
+                self.occupy(net, self.paths[net], +1)
+        finally:
+            self.hard = False
+        return moved
 
     def conflicts(self) -> dict[str, int]:
         found: dict[str, int] = {}
@@ -432,12 +456,12 @@ class Router:
             for m in self.graph.near[n]:
                 nets.update(self.users[m])
             if len(nets) > 1:
-                for net in nets:
+                for net in sorted(nets):
                     found[net] = found.get(net, 0) + 1
         return found
 
     def run(self) -> int:
-        order = sorted(self.nets, key=lambda net: -len(self.nets[net]))
+        order = sorted(self.nets, key=lambda net: (-len(self.nets[net]), net))
         for net in order:
             if not self.route_net(net):
                 raise LayoutError(f"net {net} cannot be routed")
@@ -454,7 +478,9 @@ class Router:
                 if len(nets) > 1 and users:
                     self.history[n] += 0.4
             self.pres_fac *= 1.5
-            for net in sorted(clash, key=lambda name: -clash[name]):
+            if passes >= 8 and self.settle(clash):
+                continue
+            for net in sorted(clash, key=lambda name: (-clash[name], name)):
                 self.occupy(net, self.paths[net], -1)
                 if not self.route_net(net):
                     raise LayoutError(f"net {net} cannot be routed")
