@@ -1,11 +1,8 @@
-# niaset: sizing -> netlist -> layout -> sign-off.
-#   make         the whole chain to sign-off (netlist layout signoff)
-#   make test    the tests
-
 PYTHON ?= python3
 VENV   := .venv
 STAMP  := $(VENV)/.installed
-NIASET := $(VENV)/bin/niaset
+# Run the package from this tree, so that a planted fault in a copy is the code that runs.
+NIASET := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m niaset
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -30,4 +27,4 @@ signoff:
 	signoff run signoff/comparator.toml
 
 test: $(STAMP)
-	$(VENV)/bin/python -m pytest -q tests
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests

@@ -32,21 +32,27 @@ class Drawing:
 
 # RINGS
 def draw_ring(drawing: Drawing, ring: Rect, kind: str) -> None:
+    """A closed tap ring: tap and li on the centre line, metal1 over the full width."""
     tap, contact = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
     w = RING_WIDTH
-    sides = [Rect(ring.x0, ring.y0, ring.x1, ring.y0 + w), Rect(ring.x0, ring.y1 - w, ring.x1, ring.y1),
-             Rect(ring.x0, ring.y0, ring.x0 + w, ring.y1), Rect(ring.x1 - w, ring.y0, ring.x1, ring.y1)]
-    for side in sides:
-        for layer in (tap, "li", "m1"):
-            drawing.add(layer, side)
-    inset = w + 200
     half = 85
-    cx0, cx1 = ring.x0 + w // 2, ring.x1 - w // 2
-    cy0, cy1 = ring.y0 + w // 2, ring.y1 - w // 2
-    cuts = [Rect(ring.x0 + inset, cy0 - half, ring.x1 - inset, cy0 + half),
-            Rect(ring.x0 + inset, cy1 - half, ring.x1 - inset, cy1 + half),
-            Rect(cx0 - half, ring.y0 + inset, cx0 + half, ring.y1 - inset),
-            Rect(cx1 - half, ring.y0 + inset, cx1 + half, ring.y1 - inset)]
+    inner = ring.grown(-w)
+    middle = Rect(ring.x0 + w // 2, ring.y0 + w // 2, ring.x1 - w // 2, ring.y1 - w // 2)
+    for x0, y0, x1, y1 in ((ring.x0, ring.y0, ring.x1, inner.y0), (ring.x0, inner.y1, ring.x1, ring.y1),
+                           (ring.x0, ring.y0, inner.x0, ring.y1), (inner.x1, ring.y0, ring.x1, ring.y1)):
+        drawing.add("m1", Rect(x0, y0, x1, y1))
+    centre_lines = [Rect(middle.x0 - half, middle.y0 - half, middle.x1 + half, middle.y0 + half),
+                    Rect(middle.x0 - half, middle.y1 - half, middle.x1 + half, middle.y1 + half),
+                    Rect(middle.x0 - half, middle.y0 - half, middle.x0 + half, middle.y1 + half),
+                    Rect(middle.x1 - half, middle.y0 - half, middle.x1 + half, middle.y1 + half)]
+    for line in centre_lines:
+        drawing.add(tap, line)
+        drawing.add("li", line)
+    inset = 400
+    cuts = [Rect(middle.x0 + inset, middle.y0 - half, middle.x1 - inset, middle.y0 + half),
+            Rect(middle.x0 + inset, middle.y1 - half, middle.x1 - inset, middle.y1 + half),
+            Rect(middle.x0 - half, middle.y0 + inset, middle.x0 + half, middle.y1 - inset),
+            Rect(middle.x1 - half, middle.y0 + inset, middle.x1 + half, middle.y1 - inset)]
     for cut in cuts:
         drawing.add(contact, cut)
         drawing.add("mcon", cut)

@@ -11,7 +11,7 @@ from niaset.layout_geometry import GRID, LayoutError, Rect, Variant, VariantKey,
 ROW = 480  # metal2 track pitch, also the placement grid of every gate contact
 COL = 640  # metal3 track pitch
 
-RING_WIDTH = 340
+RING_WIDTH = 230  # metal1; tap and li are 0.17 um wide on its centre line
 RING_CLEAR = 300  # device diffusion, poly, li and metal1 to the inner ring edge
 WELL_OVER_TAP = 180
 BLOCK_GAP = 300
@@ -19,7 +19,7 @@ WELL_GAP = 1300  # n-wells on different nets
 CAP_GAP = 1140  # capm to foreign metal3 is 1.34 um and the plate overhangs capm by 0.2 um
 CAP_FACING_GAP = 400  # plates whose bottom contacts face each other
 CAP_CLEAR = 600
-CAP_ACCESS = 2600
+CAP_ACCESS = 600
 
 VIA1_HALF = 130
 VIA1_LONG = 160  # metal overlap of 0.03 um beyond the via1 contact on two opposite sides
@@ -627,7 +627,7 @@ def _distinct(shapes: list[Block]) -> list[Block]:
     return sorted(seen.values(), key=lambda b: -b.box.width)
 
 
-def gap_between(a: Block, b: Block) -> int:
+def gap_between(a, b) -> int:
     if a.kind == "cap" or b.kind == "cap":
         return CAP_CLEAR
     if a.kind == "p" and b.kind == "p":
@@ -643,15 +643,16 @@ def plan_layout(sizing, variants: dict, width_um: float | None = None) -> Plan:
     options, substrate = block_options(devices, caps, variants)
     widest_axis = max((min(o.box.width for o in opts) for opts in options if opts[0].axis), default=0)
     start = max(widest_axis, 8000)
-    widths = [int(width_um * 1000)] if width_um else list(range(start, start + 16001, 640))
+    widths = [int(width_um * 1000)] if width_um else list(range(start, start + 16001, 960))
     best = None
     for width in widths:
-        blocks = _pack(options, width)
-        if blocks is None:
-            continue
-        plan = _close(cell, ports, _separate(blocks), substrate)
-        if best is None or plan.area_um2 < best.area_um2:
-            best = plan
+        for order in range(3):
+            blocks = _pack(options, width, order)
+            if blocks is None:
+                continue
+            plan = _close(cell, ports, _separate(blocks), substrate)
+            if best is None or plan.area_um2 < best.area_um2:
+                best = plan
     if best is None:
         raise LayoutError("no floorplan holds the blocks")
     return best
@@ -664,23 +665,45 @@ def _pick(options: list[Block], room: int) -> Block | None:
     return min(fitting, key=lambda b: (b.box.height, b.box.width))
 
 
-def _pack(options: list[list[Block]], width: int) -> list[Block] | None:
+@dataclass
+class _Spot:
+    """A block's box at a trial position, without moving its fingers."""
+
+    block: Block
+    box: Rect
+    kind: str
+    dx: int
+    dy: int
+
+
+def _spot(block: Block, x: int, top: int) -> _Spot:
+    """The box of a block started at x and ended below top, on the track grid."""
+    dy = (top - block.box.height) - block.box.y0
+    dy = -ceil_to(-dy, ROW)  # down to the grid so gate contacts stay on tracks
+    dx = (x - block.box.x0) // GRID * GRID
+    return _Spot(block, block.box.moved(dx, dy), block.kind, dx, dy)
+
+
+def _pack(options: list[list[Block]], width: int, order: int = 0) -> list[Block] | None:
     """Axis blocks stacked on the centre line, then every other block as high and as far
     left as it goes (bottom-left fill from the top)."""
     axis = sorted([opts for opts in options if opts[0].axis], key=_axis_rank)
-    others = sorted([opts for opts in options if not opts[0].axis],
-                    key=lambda opts: -min(b.box.width * b.box.height for b in opts))
-    placed: list[Block] = []
+    others = [opts for opts in options if not opts[0].axis]
+    keys = [lambda o: -min(b.box.width * b.box.height for b in o),
+            lambda o: -min(b.box.height for b in o),
+            lambda o: -min(b.box.width for b in o)]
+    others.sort(key=keys[order % len(keys)])
+    placed: list[_Spot] = []
     top = 0
     for opts in axis:
         centre = _pick(opts, width)
         if centre is None:
             return None
-        block = _put(centre, (width - centre.box.width) // 2, top)
-        while any(_too_close(b, block) for b in placed):
-            block = block.moved(0, -ROW)
-        placed.append(block)
-        top = block.box.y0
+        spot = _spot(centre, (width - centre.box.width) // 2, top)
+        while any(_too_close(b, spot) for b in placed):
+            spot = _Spot(spot.block, spot.box.moved(0, -ROW), spot.kind, spot.dx, spot.dy - ROW)
+        placed.append(spot)
+        top = spot.box.y0
     for opts in others:
         best = None
         for option in opts:
@@ -689,27 +712,26 @@ def _pack(options: list[list[Block]], width: int) -> list[Block] | None:
             xs = {0, width - option.box.width}
             tops = {0}
             for b in placed:
-                for gap in (BLOCK_GAP, CAP_CLEAR, WELL_GAP):
-                    xs.add(b.box.x1 + gap)
-                    xs.add(b.box.x0 - gap - option.box.width)
-                    tops.add(b.box.y0 - gap)
-                tops.add(b.box.y1)
+                gap = gap_between(b, option)
+                xs.add(b.box.x1 + gap)
+                xs.add(b.box.x0 - gap - option.box.width)
+                tops.add(b.box.y0 - gap)
+            lowest = min(b.box.y0 for b in placed)
             for x in xs:
                 if x < 0 or x + option.box.width > width:
                     continue
                 for y_top in sorted(tops, reverse=True):
-                    moved = _put(option, x, y_top)
-                    if moved.box.y1 > 0 or any(_too_close(b, moved) for b in placed):
+                    spot = _spot(option, x, y_top)
+                    if spot.box.y1 > 0 or any(_too_close(b, spot) for b in placed):
                         continue
-                    depth = min(moved.box.y0, min(b.box.y0 for b in placed))
-                    score = (-depth, -moved.box.y1, x)
+                    score = (-min(spot.box.y0, lowest), -spot.box.y1, x)
                     if best is None or score < best[0]:
-                        best = (score, moved)
+                        best = (score, spot)
                     break
         if best is None:
             return None
         placed.append(best[1])
-    return placed
+    return [spot.block.moved(spot.dx, spot.dy) for spot in placed]
 
 
 def _axis_rank(opts: list[Block]) -> tuple:
@@ -747,9 +769,11 @@ def _separate(blocks: list[Block]) -> list[Block]:
     return result
 
 
-def _too_close(a: Block, b: Block) -> bool:
+def _too_close(a, b) -> bool:
     gap = gap_between(a, b)
-    return a.box.grown(gap).overlaps(b.box) if gap else a.box.overlaps(b.box)
+    ab, bb = a.box, b.box
+    return (ab.x0 - gap < bb.x1 and bb.x0 < ab.x1 + gap
+            and ab.y0 - gap < bb.y1 and bb.y0 < ab.y1 + gap)
 
 
 OUTER_CLEAR = 300

@@ -32,7 +32,7 @@ from niaset.sizing import Device, format_number, load_sizing
 
 NGSPICE = shutil.which("ngspice")
 
-INSTANCES = 40  # instances of a kind in one deck
+INSTANCES = 400  # 40 leaves the 20 % spread check at one sigma of its own noise
 SEED = 1  # ngspice 45 takes a fixed seed as '.option seed=N' (see _deck)
 VGS = 0.8
 VDS = 0.6
