@@ -55,18 +55,18 @@ foreach level 75 225 375 -75 -225 -375
       alterparam vd = $lo
       reset
       tran 10p 4.45n
-      let vdiff = v(outp) - v(outn)
-      meas tran dlo find vdiff at=4.4n
-      let tmp = dlo gt 0
+      meas tran dlop find v(outp) at=4.4n
+      meas tran dlon find v(outn) at=4.4n
+      let tmp = (dlop gt v(vdd)[0]/2) * (dlon lt v(vdd)[0]/2)
       set declo = "$&tmp"
       alterparam vd = $hi
       reset
       tran 10p 4.45n
-      let vdiff = v(outp) - v(outn)
-      meas tran dhi find vdiff at=4.4n
-      let tmp = dhi gt 0
+      meas tran dhip find v(outp) at=4.4n
+      meas tran dhin find v(outn) at=4.4n
+      let tmp = (dhip gt v(vdd)[0]/2) * (dhin lt v(vdd)[0]/2)
       set dechi = "$&tmp"
-      if $declo <> $dechi
+      if $declo ne $dechi
         set found = 1
       end
     end
@@ -80,9 +80,9 @@ foreach level 75 225 375 -75 -225 -375
         alterparam vd = $mid
         reset
         tran 10p 4.45n
-        let vdiff = v(outp) - v(outn)
-        meas tran dmid find vdiff at=4.4n
-        let tmp = dmid gt 0
+        meas tran dmidp find v(outp) at=4.4n
+        meas tran dmidn find v(outn) at=4.4n
+        let tmp = (dmidp gt v(vdd)[0]/2) * (dmidn lt v(vdd)[0]/2)
         set decmid = "$&tmp"
         if $decmid = $dechi
           set hi = $mid

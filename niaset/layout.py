@@ -86,9 +86,18 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
                 low, high = (na, nb) if na.layer < nb.layer else (nb, na)
                 vias.add((low.layer, high.layer, na.x, na.y))
                 continue
-            if na.layer == "m2":
+            if na.y != nb.y and na.layer in ("m2", "m4"):
+                half = M2_HALF if na.layer == "m2" else M4_HALF
+                y0, y1 = sorted((na.y, nb.y))
+                # square ends fill the corner where a run along the track turns
+                keep(net, na.layer, Rect(na.x - half, y0 - half, na.x + half, y1 + half))
+                # the ends sit on two tracks, where neighbours of the same net may need joining
+                per_track[(na.layer, na.track)].append((na.x - half, na.x + half, net))
+                per_track[(na.layer, nb.track)].append((na.x - half, na.x + half, net))
+            elif na.layer == "m2":
                 x0, x1 = sorted((na.x, nb.x))
-                keep(net, "m2", Rect(x0, na.y - M2_HALF, x1, na.y + M2_HALF), ("m2", na.track), x0, x1)
+                # as tall as a via1 pad, so no notch opens beside one
+                keep(net, "m2", Rect(x0, na.y - VIA1_LONG, x1, na.y + VIA1_LONG), ("m2", na.track), x0, x1)
             elif na.layer == "m3":
                 # square ends keep a short piece above the minimum area
                 y0, y1 = sorted((na.y, nb.y))
@@ -142,7 +151,7 @@ def _fill_notches(drawing: Drawing, per_track, nodes) -> None:
                 if 0 < lo_b - hi_a < SPACE[layer]:
                     if layer == "m2":
                         y = track * 480
-                        drawing.add("m2", Rect(hi_a - 5, y - M2_HALF, lo_b + 5, y + M2_HALF))
+                        drawing.add("m2", Rect(hi_a - 5, y - VIA1_LONG, lo_b + 5, y + VIA1_LONG))
                     elif layer == "m4":
                         y = track * 480
                         drawing.add("m4", Rect(hi_a - 5, y - M4_HALF, lo_b + 5, y + M4_HALF))

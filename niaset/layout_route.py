@@ -23,6 +23,7 @@ WIDE_SPACE = 400
 CAPM_TO_M3 = 1340
 
 VIA_COST = 900
+JOG_FACTOR = 2
 RESERVED_COST = 4000
 MAX_PASSES = 60
 
@@ -224,6 +225,15 @@ def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
         for a, b in zip(track_nodes, track_nodes[1:]):
             if graph.nodes[b].pos - graph.nodes[a].pos == ROW:
                 graph.link(a, b, ROW)
+    # short runs against the preferred direction, mainly under and beside the capacitors
+    for x in columns:
+        for k in rows:
+            below, above = index.get(("m2", k, x, "")), index.get(("m2", k + 1, x, ""))
+            if below is not None and above is not None:
+                graph.link(below, above, ROW * JOG_FACTOR)
+            below, above = index.get(("m4", k, x)), index.get(("m4", k + 2, x))
+            if below is not None and above is not None:
+                graph.link(below, above, 2 * ROW * JOG_FACTOR)
     for j, x in enumerate(columns):
         for k in rows:
             m3 = index.get(("m3", j, k))
@@ -266,8 +276,7 @@ def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
 
 
 def _reach(node: Node) -> int:
-    if node.kind == "captop" and node.plate is not None:
-        return max(node.x - node.plate.x0, node.plate.x1 - node.x) + WIDE_SPACE - SPACE["m4"]
+    # the metal4 nodes around a plate are blocked already, so a plate lead reaches no further
     return node.extent
 
 
