@@ -24,6 +24,7 @@ CAPM_TO_M3 = 1340
 
 VIA_COST = 900
 JOG_FACTOR = 2
+HISTORY_STEP = 1.0
 RESERVED_COST = 4000
 MAX_PASSES = 60
 
@@ -485,11 +486,12 @@ class Router:
                 for m in self.graph.near[n]:
                     nets.update(self.users[m])
                 if len(nets) > 1 and users:
-                    self.history[n] += 0.4
+                    self.history[n] += HISTORY_STEP
             self.pres_fac *= 1.5
             if passes >= 8 and self.settle(clash):
                 continue
-            for net in sorted(clash, key=lambda name: (-clash[name], name)):
+            again = clash if passes % 4 else {net: clash.get(net, 0) for net in self.nets}
+            for net in sorted(again, key=lambda name: (-again[name], name)):
                 self.occupy(net, self.paths[net], -1)
                 if not self.route_net(net):
                     raise LayoutError(f"net {net} cannot be routed")

@@ -1,0 +1,99 @@
+Design review of the comparator plan
+====================================
+
+The plan was reviewed before design work, and the findings below were taken into it. A second set of cases came later from a reading of the plan and the specification (rows C1 to C4). Rows N1 to N3 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Where the covering test belongs to a later part, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Pairs on a shared tail at a 0.6 V gate common mode are fully steered at ±375 mV, and at ``ss_lv_cold`` the tail has no headroom.
+     - blocks the design
+     - Inputs reach the pairs through coupling capacitors whose outer plates move from the inputs to ``VCM``. The gate sides are reset to ``VDD`` rather than to a replica ``VCMI``, because a replica stack fed by two current sources in series settles against the upper source anyway (see C4).
+     - ``offset`` at ±375 mV, ``cm`` at ``ss_lv_cold`` and ``sf_lv_cold``, ``kickback`` at 0.5 and 0.7 V, on the schematic (``doc/comparator.md``) and after extraction in ``signoff run``
+   * - R2
+     - A preamplifier whose gates sit on the 200 fF node kicks it by 31 to 93 mV.
+     - breaks a binding row
+     - The sampled node only touches the plate switches. The v0 switches are sized for settling, and the row is still open (see ``signoff/pending``).
+     - ``kickback`` row in ``signoff run``
+   * - R3
+     - An inverter-pair latch at ``ss_lv_cold`` regenerates in weak inversion and takes 1.5 to 2.1 ns.
+     - breaks a binding row
+     - Latch regenerating on nMOS from outputs precharged high, enabled by a delayed clock. Still open: see N1.
+     - ``decision_delay`` row at ``ss_lv_cold`` and ``ss_lv_hot``
+   * - R4
+     - The sizing formula applied 2/(WL) to a pair coefficient again, so predictions were 1.41 times the Monte Carlo.
+     - breaks a proof
+     - Pair-difference coefficients throughout. Not built yet: the fit and the prediction come with ``niaset char`` and ``niaset size``.
+     - ``tests/test_mismatch.py`` and the 30 % proof, in later issues
+   * - R5
+     - W in place of WL hides inside the 30 % Monte Carlo window for L from 0.49 to 1.69 um.
+     - breaks a proof
+     - Unit test of the prediction at a fixed point. Not built yet (later issue).
+     - ``tests/test_prediction.py``, later issue
+   * - R6
+     - The kit's mismatch scales with ``mult`` and its current with ``m``.
+     - breaks a proof
+     - Every device is written ``m=N mult=N``.
+     - ``tests/test_netlist.py``
+   * - R7
+     - Views read from a report that every sign-off run empties.
+     - breaks CI
+     - Views come from the sizing file and Magic only. Not built yet (later issue).
+     - ``rebuilt`` in ``signoff run``, later issue
+   * - R8
+     - CI ran only the comparator's configuration.
+     - breaks a binding row
+     - ``.ci/run`` runs every configuration in ``signoff/``. The register file's configuration comes with its netlist.
+     - ``.ci/run``
+   * - R9
+     - The CI estimate counted runs instead of transients and ran over 60 minutes.
+     - breaks CI
+     - Transients and model loads are counted in ``doc/runtime.md``.
+     - ``.ci/run`` time, ``doc/runtime.md``
+   * - R10
+     - A 1.0 ns compare phase was claimed.
+     - none
+     - Not a fault: 50 % duty at 250 MHz gives 2.0 ns.
+     - none needed
+   * - C1
+     - The register file has no write enable, so the first read-only cycle overwrites a weight, and a same-word read and write is undefined.
+     - breaks the block's use
+     - Not built yet. ``doc/rf8x8.md`` states the rule (a write enable gating every write wordline, old word on a same-word read), and the case stands in the ``rf8x8:spec`` row of ``signoff/pending``.
+     - the register file's pattern bench, later issue
+   * - C2
+     - Separate tails for the input and the reference pair turn a 1 % tail mismatch into about 4.7 mV at ±375 mV.
+     - breaks a binding row
+     - Fixed: ``INP`` and ``REFP`` share one tail and ``INN`` and ``REFN`` the other, so each pair is balanced at every threshold.
+     - ``offset_mc`` and ``cm`` rows
+   * - C3
+     - Plate switches at 0.6 V have almost no drive at ``ss_lv_cold``.
+     - breaks a binding row
+     - The ``VCM`` switches and the nMOS of the input switches are driven from two clock boosters, counted in current and area. The transfer sits in the delay path, and the delay row is still open (N1).
+     - ``delay``, ``kickback`` and ``current`` rows
+   * - C4
+     - A ``VCMI`` stack leaves under 0.1 V for its current source at ``ss_lv_cold``, and an ideal ``IBIAS`` hides it.
+     - breaks a binding row
+     - Fixed by removing the stack: the gate sides reset to ``VDD``. The benches feed ``IBIAS`` from a pMOS mirror, and the pin voltage is given in ``doc/comparator.md``.
+     - every bench
+   * - N1
+     - With lvt thresholds of 0.62 to 0.74 V at ``ss_lv_cold``, Vtn plus Vtp exceeds the 1.14 V supply, so every cross-coupled latch tried (three-device StrongARM stack, double-tail second stage, parallel-input nMOS latch) stalls near mid-rail and resolves 1 mV in over 2 ns.
+     - breaks a binding row
+     - Still open. The three attempts are recorded in ``doc/comparator.md``.
+     - ``decision_delay`` and ``offset_systematic`` at ``ss_lv_cold``
+   * - N2
+     - The v0 latch decides before the preamplifier has a signal, so its own mismatch sets the decision and 40-sample offsets fall outside the ±50 mV search window.
+     - breaks a binding row
+     - Still open: the latch needs larger devices and an enable after a larger preamplifier drop.
+     - ``offset_mc`` rows
+   * - N3
+     - A pair tail switched off in reset lets the source node float 0.3 V high, which couples through the gate capacitance onto the floating gates at the start of every compare phase.
+     - degrades a binding row
+     - A small always-on keeper holds each source node near its operating point.
+     - ``offset`` and ``current`` rows
