@@ -1,5 +1,3 @@
-"""Niaset: sizing, netlist and layout of matched comparators on SKY130."""
-
 __version__ = "0.1.0"
 
 

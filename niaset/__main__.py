@@ -1,5 +1,3 @@
-"""Allow ``python -m niaset``."""
-
 import sys
 
 from niaset.cli import main

@@ -1,12 +1,3 @@
-"""The ``niaset`` command line.
-
-    niaset netlist comparator [--sizing designs/comparator_v0.json] [--out cells/comparator.spice]
-    niaset layout comparator [--sizing designs/comparator_v0.json] [--out build/comparator]
-
-Both commands check the sizing file the same way. Errors print one line,
-``niaset: error: ...``, on stderr and exit 1.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -93,19 +84,9 @@ def cmd_netlist(args: argparse.Namespace) -> int:
 def cmd_layout(args: argparse.Namespace) -> int:
     sizing, _source = _load(args)
     out = Path(args.out if args.out is not None else default_layout_dir(args.cell))
-    try:
-        layout = importlib.import_module("niaset.layout")
-    except ModuleNotFoundError as exc:
-        if exc.name == "niaset.layout":
-            raise NiasetError(
-                "the layout generator niaset/layout.py is missing; "
-                "'niaset layout' cannot run without it"
-            ) from None
-        raise NiasetError(f"cannot load the layout generator niaset.layout: {exc}") from None
-    write_layout = getattr(layout, "write_layout", None)
-    if not callable(write_layout):
-        raise NiasetError("niaset.layout has no write_layout(sizing, out_dir)")
-    write_layout(sizing, out)
+    # Looked up at run time, so that the tests can put a stub generator in its place.
+    layout = importlib.import_module("niaset.layout")
+    layout.write_layout(sizing, out)
     print(f"{PROG}: wrote layout of {sizing.cell} to {out}")
     return 0
 

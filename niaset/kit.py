@@ -1,9 +1,3 @@
-"""The process kit niaset sizes for: sky130A, found under $PDK_ROOT.
-
-Everything kit-specific that the sizing check and the netlist writer use
-lives here: the kit name, its allowed models and their size limits.
-"""
-
 from __future__ import annotations
 
 import os

@@ -27,7 +27,8 @@ class Drawing:
     labels: list[tuple[str, str, Rect]] = field(default_factory=list)
 
     def add(self, layer: str, rect: Rect) -> None:
-        self.paint[layer].append(rect)
+        if rect.width > 0 and rect.height > 0:
+            self.paint[layer].append(rect)
 
 
 # RINGS
@@ -73,7 +74,8 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
 
     def keep(net, layer, rect, track_key=None, lo=None, hi=None):
         drawing.add(layer, rect)
-        metal[net].append((layer, rect))
+        if rect.width > 0 and rect.height > 0:
+            metal[net].append((layer, rect))
         if track_key is not None:
             per_track[track_key].append((lo, hi, net))
 
@@ -169,9 +171,10 @@ def place_labels(drawing: Drawing, plan: Plan, metal: dict[str, list[tuple[str, 
             y = ring.cy
             drawing.labels.append((port, "m1", Rect(ring.x0, y - 85, ring.x0 + RING_WIDTH, y + 85)))
             continue
-        shapes = [r for layer, r in metal.get(port, []) if layer == "m2"]
+        shapes = [r for layer, r in metal.get(port, []) if layer == "m2" and r.width and r.height]
         if not shapes:
             raise LayoutError(f"port {port} has no wiring to carry its label")
+        # a via1 pad, the smallest shape that is never empty
         rect = min(shapes, key=lambda r: (r.width * r.height, r.x0, r.y0))
         drawing.labels.append((port, "m2", rect))
 
@@ -221,10 +224,24 @@ def render_tcl(plan: Plan, drawing: Drawing) -> str:
     return "\n".join(lines) + "\n"
 
 
+SPREADS = (0, 1, 2, 4, 6)
+
+
 def build(sizing, variants: dict) -> tuple[Plan, Routing, Drawing]:
-    """Place, route and collect every painted shape; no tool runs here."""
-    plan = plan_layout(sizing, variants)
-    routing = route(plan)
+    """Place, route and collect every painted shape; no tool runs here.
+
+    A floorplan whose routing does not settle is given wider gaps and tried again.
+    """
+    failures = []
+    for spread in SPREADS:
+        plan = plan_layout(sizing, variants, spread=spread)
+        try:
+            routing = route(plan)
+            break
+        except LayoutError as exc:
+            failures.append(f"gaps +{spread} tracks: {exc}")
+    else:
+        raise LayoutError("no floorplan could be routed:\n" + "\n".join(failures))
     drawing = Drawing()
     for block in plan.blocks:
         if block.well is not None:

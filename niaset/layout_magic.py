@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -32,7 +31,7 @@ def run_magic(script: Path, cwd: Path, done_mark: str, kit_name: str = kit.KIT,
     The script must print ``done_mark`` as its last step. Magic keeps going
     after most Tcl errors and exits 0, so the log is searched as well.
     """
-    binary = shutil.which(os.environ.get("NIASET_MAGIC", MAGIC))
+    binary = shutil.which(MAGIC)
     if binary is None:
         raise LayoutError("Magic is not installed (no 'magic' on PATH)")
     command = [binary, "-dnull", "-noconsole", "-rcfile", str(magicrc(kit_name)), script.name]

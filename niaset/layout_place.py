@@ -15,11 +15,13 @@ RING_WIDTH = 230  # metal1; tap and li are 0.17 um wide on its centre line
 RING_CLEAR = 300  # device diffusion, poly, li and metal1 to the inner ring edge
 WELL_OVER_TAP = 180
 BLOCK_GAP = 300
+TAP_GAP = 600  # p+ taps of two rings: their implants must be 0.38 um apart
 WELL_GAP = 1300  # n-wells on different nets
 CAP_GAP = 1140  # capm to foreign metal3 is 1.34 um and the plate overhangs capm by 0.2 um
 CAP_FACING_GAP = 400  # plates whose bottom contacts face each other
 CAP_CLEAR = 600
 CAP_ACCESS = 600
+SPREAD_STEP = 240  # widening of every gap for each retry of a floorplan that would not route
 
 VIA1_HALF = 130
 VIA1_LONG = 160  # metal overlap of 0.03 um beyond the via1 contact on two opposite sides
@@ -526,7 +528,7 @@ def quad_block(devices: list[Dev], variants: dict, ring_net: str) -> Block:
     return block
 
 
-def cap_block(name: str, caps: list[Cap], variants: dict, columns: int = 2) -> Block:
+def cap_block(name: str, caps: list[Cap], variants: dict, columns: int = 2, access: int = CAP_ACCESS) -> Block:
     """Capacitors in columns of two; bottom contacts face each other in the middle."""
     count = len(caps)
     columns = min(columns, count)
@@ -551,7 +553,7 @@ def cap_block(name: str, caps: list[Cap], variants: dict, columns: int = 2) -> B
     block = Block(name, "cap", caps=placed)
     box = bounding([c.box for c in placed])
     # room on both sides for the metal4 leads of the top plates down to metal3
-    block.box = Rect(box.x0 - CAP_ACCESS, box.y0, box.x1 + CAP_ACCESS, box.y1)
+    block.box = Rect(box.x0 - access, box.y0, box.x1 + access, box.y1)
     return block
 
 
@@ -586,7 +588,8 @@ def supply_nets(devices: list[Dev]) -> tuple[str, dict[str, str]]:
     return substrate, wells
 
 
-def block_options(devices: list[Dev], caps: list[Cap], variants: dict) -> tuple[list[list[Block]], str]:
+def block_options(devices: list[Dev], caps: list[Cap], variants: dict,
+                  spread: int = 0) -> tuple[list[list[Block]], str]:
     """Every group as a few blocks of different aspect, narrowest last."""
     substrate, wells = supply_nets(devices)
     groups: dict[str, list[Dev]] = {}
@@ -610,11 +613,12 @@ def block_options(devices: list[Dev], caps: list[Cap], variants: dict) -> tuple[
     for cap in caps:
         cap_groups.setdefault(cap.group, []).append(cap)
     for name, members in cap_groups.items():
-        shapes = [cap_block(name, members, variants, n) for n in sorted({1, 2, len(members)})]
+        access = CAP_ACCESS + spread * SPREAD_STEP
+        shapes = [cap_block(name, members, variants, n, access) for n in sorted({1, 2, len(members)})]
         for block in shapes:
             block.axis = name == MAIN_CAP_GROUP
         if name == MAIN_CAP_GROUP:
-            shapes = [cap_block(name, members, variants, 2)]
+            shapes = [cap_block(name, members, variants, 2, access)]
             shapes[0].axis = True
         options.append(_distinct(shapes))
     return options, substrate
@@ -627,30 +631,33 @@ def _distinct(shapes: list[Block]) -> list[Block]:
     return sorted(seen.values(), key=lambda b: -b.box.width)
 
 
-def gap_between(a, b) -> int:
+def gap_between(a, b, spread: int = 0) -> int:
     if a.kind == "cap" or b.kind == "cap":
-        return CAP_CLEAR
+        return CAP_CLEAR + spread * SPREAD_STEP
     if a.kind == "p" and b.kind == "p":
         # n-wells closer than this must be merged, whatever their nets
-        return WELL_GAP
-    return BLOCK_GAP
+        return WELL_GAP + spread * SPREAD_STEP
+    if a.kind == "n" and b.kind == "n":
+        return TAP_GAP + spread * SPREAD_STEP
+    return BLOCK_GAP + spread * SPREAD_STEP
 
 
-def plan_layout(sizing, variants: dict, width_um: float | None = None) -> Plan:
+def plan_layout(sizing, variants: dict, width_um: float | None = None, spread: int = 0) -> Plan:
+    """The floorplan of least area; spread widens every gap by that many tracks."""
     cell, ports, devices, caps = normalise(sizing)
     if not devices and not caps:
         raise LayoutError("the sizing holds no devices")
-    options, substrate = block_options(devices, caps, variants)
+    options, substrate = block_options(devices, caps, variants, spread)
     widest_axis = max((min(o.box.width for o in opts) for opts in options if opts[0].axis), default=0)
     start = max(widest_axis, 8000)
     widths = [int(width_um * 1000)] if width_um else list(range(start, start + 16001, 960))
     best = None
     for width in widths:
         for order in range(3):
-            blocks = _pack(options, width, order)
+            blocks = _pack(options, width, order, spread)
             if blocks is None:
                 continue
-            plan = _close(cell, ports, _separate(blocks), substrate)
+            plan = _close(cell, ports, _separate(blocks, spread), substrate)
             if best is None or plan.area_um2 < best.area_um2:
                 best = plan
     if best is None:
@@ -684,7 +691,7 @@ def _spot(block: Block, x: int, top: int) -> _Spot:
     return _Spot(block, block.box.moved(dx, dy), block.kind, dx, dy)
 
 
-def _pack(options: list[list[Block]], width: int, order: int = 0) -> list[Block] | None:
+def _pack(options: list[list[Block]], width: int, order: int = 0, spread: int = 0) -> list[Block] | None:
     """Axis blocks stacked on the centre line, then every other block as high and as far
     left as it goes (bottom-left fill from the top)."""
     axis = sorted([opts for opts in options if opts[0].axis], key=_axis_rank)
@@ -700,7 +707,7 @@ def _pack(options: list[list[Block]], width: int, order: int = 0) -> list[Block]
         if centre is None:
             return None
         spot = _spot(centre, (width - centre.box.width) // 2, top)
-        while any(_too_close(b, spot) for b in placed):
+        while any(_too_close(b, spot, spread) for b in placed):
             spot = _Spot(spot.block, spot.box.moved(0, -ROW), spot.kind, spot.dx, spot.dy - ROW)
         placed.append(spot)
         top = spot.box.y0
@@ -712,7 +719,7 @@ def _pack(options: list[list[Block]], width: int, order: int = 0) -> list[Block]
             xs = {0, width - option.box.width}
             tops = {0}
             for b in placed:
-                gap = gap_between(b, option)
+                gap = gap_between(b, option, spread)
                 xs.add(b.box.x1 + gap)
                 xs.add(b.box.x0 - gap - option.box.width)
                 tops.add(b.box.y0 - gap)
@@ -722,7 +729,7 @@ def _pack(options: list[list[Block]], width: int, order: int = 0) -> list[Block]
                     continue
                 for y_top in sorted(tops, reverse=True):
                     spot = _spot(option, x, y_top)
-                    if spot.box.y1 > 0 or any(_too_close(b, spot) for b in placed):
+                    if spot.box.y1 > 0 or any(_too_close(b, spot, spread) for b in placed):
                         continue
                     score = (-min(spot.box.y0, lowest), -spot.box.y1, x)
                     if best is None or score < best[0]:
@@ -754,13 +761,13 @@ def _put(block: Block, x: int, top: int) -> Block:
     return block.moved((x - block.box.x0) // GRID * GRID, dy)
 
 
-def _separate(blocks: list[Block]) -> list[Block]:
+def _separate(blocks: list[Block], spread: int = 0) -> list[Block]:
     """Push blocks down until every pair keeps its gap; fingers stay on the track grid."""
     result: list[Block] = []
     for block in sorted(blocks, key=lambda b: -b.box.y1):
         moved = block
         for _ in range(400):
-            if not any(_too_close(b, moved) for b in result):
+            if not any(_too_close(b, moved, spread) for b in result):
                 break
             moved = moved.moved(0, -ROW)
         else:
@@ -769,8 +776,8 @@ def _separate(blocks: list[Block]) -> list[Block]:
     return result
 
 
-def _too_close(a, b) -> bool:
-    gap = gap_between(a, b)
+def _too_close(a, b, spread: int = 0) -> bool:
+    gap = gap_between(a, b, spread)
     ab, bb = a.box, b.box
     return (ab.x0 - gap < bb.x1 and bb.x0 < ab.x1 + gap
             and ab.y0 - gap < bb.y1 and bb.y0 < ab.y1 + gap)
@@ -780,11 +787,16 @@ OUTER_CLEAR = 300
 
 
 def _close(cell, ports, blocks: list[Block], substrate: str) -> Plan:
-    box = bounding([b.box for b in blocks])
-    outer = box.grown(OUTER_CLEAR + RING_WIDTH)
-    dy = ceil_to(-outer.y0, ROW)
-    blocks = [b.moved(-outer.x0, dy) for b in blocks]
-    outer = Rect(0, 0, outer.width, outer.y1 + dy)
+    def clear(block: Block) -> int:
+        return TAP_GAP if block.kind == "n" else OUTER_CLEAR
+
+    x0 = min(b.box.x0 - clear(b) for b in blocks) - RING_WIDTH
+    y0 = min(b.box.y0 - clear(b) for b in blocks) - RING_WIDTH
+    x1 = max(b.box.x1 + clear(b) for b in blocks) + RING_WIDTH
+    y1 = max(b.box.y1 + clear(b) for b in blocks) + RING_WIDTH
+    dy = ceil_to(-y0, ROW)
+    blocks = [b.moved(-x0, dy) for b in blocks]
+    outer = Rect(0, 0, x1 - x0, y1 + dy)
     rows = outer.y1 // ROW + 1
     columns = list(range(COL, outer.x1 - COL // 2, COL))
     plan = Plan(cell, ports, blocks, outer, substrate, rows, columns)

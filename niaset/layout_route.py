@@ -25,8 +25,10 @@ CAPM_TO_M3 = 1340
 VIA_COST = 900
 JOG_FACTOR = 2
 HISTORY_STEP = 1.0
+PRES_GROWTH = 2.0
 RESERVED_COST = 4000
-MAX_PASSES = 60
+MAX_PASSES = 32
+RIPUP_LIMIT = 400
 
 
 @dataclass
@@ -340,7 +342,12 @@ class Router:
     def route_net(self, net: str) -> bool:
         terminals = [t for t in self.nets[net] if t.nodes]
         if len(terminals) < 2:
-            self.paths[net] = set(terminals[0].nodes[:1]) if terminals else set()
+            # a lone terminal still gets its via, for the port label; take the freest spot
+            spots = [n for t in terminals for n in t.nodes
+                     if self.pin_owner[n] == net and self.node_cost(net, n) < float("inf")]
+            if terminals and not spots:
+                return False
+            self.paths[net] = {min(spots, key=lambda n: (self.node_cost(net, n), n))} if spots else set()
             self.edges[net] = set()
             return True
         nodes_of = self.graph.nodes
@@ -487,20 +494,61 @@ class Router:
                     nets.update(self.users[m])
                 if len(nets) > 1 and users:
                     self.history[n] += HISTORY_STEP
-            self.pres_fac *= 1.5
+            self.pres_fac *= PRES_GROWTH
             if passes >= 8 and self.settle(clash):
                 continue
-            again = clash if passes % 4 else {net: clash.get(net, 0) for net in self.nets}
+            # now and then every net moves, which shakes loose a stuck neighbourhood
+            shake = passes % 4 == 0 and passes < MAX_PASSES - 12
+            again = {net: clash.get(net, 0) for net in self.nets} if shake else clash
             for net in sorted(again, key=lambda name: (-again[name], name)):
                 self.occupy(net, self.paths[net], -1)
                 if not self.route_net(net):
                     raise LayoutError(f"net {net} cannot be routed")
                 self.occupy(net, self.paths[net], +1)
-        clash = self.conflicts()
-        if not clash:
+        if self.finish():
             return MAX_PASSES
+        clash = self.conflicts()
         raise LayoutError(f"routing did not converge in {MAX_PASSES} passes; "
                           f"nets still crossing: {', '.join(sorted(clash))}")
+
+    def finish(self) -> bool:
+        """Rip up and reroute: a net that cannot go around the others pushes them out."""
+        queue = sorted(self.conflicts())
+        # from here on the history of contested spots steers, not the crowding
+        self.pres_fac = 1.0
+        for net in queue:
+            self.occupy(net, self.paths[net], -1)
+            self.paths[net], self.edges[net] = set(), set()
+        tries = 0
+        while queue and tries < RIPUP_LIMIT:
+            tries += 1
+            net = queue.pop(0)
+            self.hard = True
+            try:
+                placed = self._place(net)
+            finally:
+                self.hard = False
+            if placed:
+                continue
+            if not self._place(net):
+                return False
+            victims = set()
+            for n in self.paths[net]:
+                victims.update(u for u in self.users[n] if u != net)
+                for m in self.graph.near[n]:
+                    victims.update(u for u in self.users[m] if u != net)
+                self.history[n] += HISTORY_STEP
+            for victim in sorted(victims):
+                self.occupy(victim, self.paths[victim], -1)
+                self.paths[victim], self.edges[victim] = set(), set()
+                queue.append(victim)
+        return not queue and not self.conflicts()
+
+    def _place(self, net: str) -> bool:
+        if not self.route_net(net):
+            return False
+        self.occupy(net, self.paths[net], +1)
+        return True
 
 
 def route(plan: Plan) -> Routing:

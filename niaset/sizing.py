@@ -1,29 +1,3 @@
-"""Load and check a sizing file (JSON).
-
-A sizing file describes one block: its cell name, the kit, the ports in
-order, the transistors and the MIM capacitors. ``load_sizing`` returns a
-``Sizing`` or raises ``SizingError`` with one message that names the file,
-the device and what is allowed.
-
-Format::
-
-    {
-      "cell": "comparator",
-      "kit": "sky130A",
-      "ports": ["VDD", "VSS", ...],
-      "devices": [
-        {"name": "MINP", "model": "nfet_01v8_lvt",
-         "d": "DX", "g": "GINP", "s": "SA", "b": "VSS",
-         "w": 2.0, "l": 1.0, "fingers": 8, "group": "quad"}, ...],
-      "capacitors": [
-        {"name": "CINP", "model": "cap_mim_m3_1", "top": "GINP",
-         "bottom": "PINP", "w": 9.0, "l": 9.0, "group": "caps"}, ...]
-    }
-
-Sizes are in um; ``w`` is the width of one finger. ``fingers`` is optional
-for capacitors (default 1).
-"""
-
 from __future__ import annotations
 
 import json

@@ -1,0 +1,74 @@
+# Sub-ADC comparator, v0
+
+The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: two nMOS pairs, one for the input and one for the reference, a clocked preamplifier that keeps the latch's kickback off the sampled node, and a latch enabled by a delayed clock. Version 0 is sized by hand in `designs/comparator_v0.json`, and `niaset netlist comparator` writes `cells/comparator.spice` from it.
+
+Version 0 does not meet its specification yet. The figures are in the last section, the open rows stand in `signoff/pending`, and the causes are given below so that the next version can be sized against them.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `CLK` | input | low: sample and reset; high: compare (250 MHz, 50 % duty) |
+| `INP`, `INN` | input | sampled stage input, each held on 200 fF in the testbenches |
+| `REFP`, `REFN` | input | reference, from a low-impedance source |
+| `VCM` | input | 0.6 V common-mode reference |
+| `IBIAS` | input | 10 uA sunk into a diode-connected nMOS; the pin sits at 0.75 V at tt, so a source needs its headroom below `VDD - 0.75 V` |
+| `OUTP`, `OUTN` | output | both low in reset; `OUTP` rises when `INP - INN` exceeds `REFP - REFN` |
+| `VDD`, `VSS` | supply | 1.2 V nominal, 1.14 V to 1.26 V |
+
+## Circuit
+
+Each input reaches the preamplifier through a 9 um x 9 um MIM capacitor (162 fF). While `CLK` is low, the outer plate follows its input through a switch, and the gate side is reset to `VDD` by a pMOS switch. When `CLK` rises, the gate reset and the input switch open, and the outer plate moves to `VCM`, so each gate moves by `-a (V - 0.6 V)`. The measured attenuation `a` is 0.60 at tt (60 mV between `GINP` and `GREFP` for 100 mV between `INP` and `REFP`).
+
+- The input switch is an nMOS with a boosted gate in parallel with a pMOS. The `VCM` switch is an nMOS with a boosted gate. Two clock boosters, each a MIM capacitor kicked by a clock phase, lift these gates to about 1.7 V at tt, because at `ss_lv_cold` an nMOS or pMOS with its gate at a rail has almost no drive at 0.6 V.
+- The gate sides reset to `VDD` rather than to a replica common mode. A replica stack fed by a pMOS source settles against that source anyway, and `VDD` leaves the tails more headroom at `ss_lv_cold` than any replica level.
+- `INP` and `REFP` share one tail, and `INN` and `REFN` the other. The drains are crossed as in figure 5a (`INP` and `REFN` on `DX`, `INN` and `REFP` on `DY`), so each pair is balanced at every threshold and a tail mismatch moves no threshold.
+- Each tail is a current source mirrored from `IBIAS` (40 uA, switched on by `CLK`) with a 5 uA keeper that stays on, so the source node stays near its operating point during reset.
+- `DX` and `DY` are precharged to `VDD` and integrate down during the compare phase.
+- The latch regenerates on an nMOS pair from outputs precharged high. The input devices, driven by `DX` and `DY`, sit in parallel with the cross-coupled pair on a tail that a delayed clock turns on.
+
+## Hand calculation
+
+| Quantity | Estimate | Basis |
+|---|---|---|
+| Quad device gate area | 16 um2 | W = 2 um x 8 fingers, L = 1 um |
+| Pair offset sigma | 2.0 mV | AVT of about 8 mV um for a pair's difference, over sqrt(16 um2) |
+| Gate-referred offset sigma | 2.8 mV | two pairs, sqrt(2) x 2.0 mV |
+| Input-referred offset sigma from the quad | 4.7 mV | 2.8 mV / a, with a = 0.60 |
+| Coupling capacitance | 162 fF | 2 fF/um2 x 81 um2 |
+| Gate capacitance of a quad device | about 100 fF | 2/3 x 8.5 fF/um2 x 16 um2, plus overlap |
+| Channel charge of an input switch | about 0.13 fC each | nMOS 0.42 um x 0.15 um at 0.25 V overdrive, pMOS about the same with opposite sign |
+| Redundancy budget | 75 mV | 1.2 V full scale / 16 |
+
+The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The latch term was meant to be small behind the preamplifier gain `(gm/ID) a dV / 2`, which is about 2.5 at a 0.4 V drop. The injected charge of the input switches gives well under 1 mV on 200 fF.
+
+## Where v0 falls short
+
+- **Sampling network.** The input switches and the gate reset switches are too weak. At the start of the hold interval the plates are still 20 to 45 mV from their inputs, and the gates are up to 60 mV above `VDD`, with different values on each gate. The sampled signal at the gates is therefore attenuated and corrupted, and the charge the plates still draw from the held 200 fF nodes is the kickback that the `kickback` bench measures (8 to 33 mV, growing with the input's distance from `VCM`). The next version needs the input switches and the gate reset under about 1.2 kOhm and 0.8 kOhm at `ss_lv_cold`, with charge cancellation on the input switches.
+- **Latch.** The latch decides before the preamplifier has developed its signal, so under mismatch its own devices decide, and most of the 40 samples lie outside the ±50 mV search window.
+- **Latch at `ss_lv_cold`.** With lvt thresholds of 0.62 to 0.74 V (L from 0.5 to 0.15 um) against a 1.14 V supply, the nMOS and pMOS of a cross-coupled latch are never on together, and the latch stalls near 0.64 V. Three latches were tried on the same front end, and each was simulated at tt and `ss_lv_cold` with 1 mV overdrive in scratch decks that are not kept:
+  1. three-device StrongARM stack on `DX`/`DY`: 1.6 ns at tt, no decision within the 2 ns compare phase at `ss_lv_cold` (the inputs starve once `DX` falls below 0.7 V);
+  2. double-tail second stage with outputs precharged low: 1.9 ns at tt, no decision at `ss_lv_cold` (outputs stall together at 0.55 V);
+  3. parallel-input nMOS latch, the v0 latch: 1.19 ns at tt, 1.85 to 1.90 ns at `ss_lv_cold` with a 21 to 34 mV band in which it does not decide.
+- **Clock path.** The front end needs four gate delays from `CLK` to the boosted `VCM` switch, and an FO4 inverter of lvt devices takes 160 to 250 ps at `ss_lv_cold`, so about 0.6 ns of the 1.2 ns is spent before the preamplifier sees its signal.
+- **Current.** The recharge of `DX`, `DY` and the four gate nodes and the two boosters take the average current to 158 uA at tt and 213 uA at `ff_hv_hot`.
+
+## Figures on the schematic
+
+Each figure was made on commit 3ae4b11 with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`.
+
+| Bench | Corner | Figure | Limit |
+|---|---|---|---|
+| `offset` (six levels) | tt, `ff_hv_cold`, `ff_hv_hot`, `fs_hv_hot` | -0.013 to 0.013 mV | ±5 mV |
+| `offset` | `ss_lv_hot` | 0.18 to 0.31 mV | ±5 mV |
+| `offset` | `sf_lv_cold` | 3.2 to 5.0 mV | ±5 mV |
+| `offset` | `ss_lv_cold` | 21 to 34 mV | ±5 mV |
+| `offset_mc` | tt, 40 samples | 39 of 40 samples outside the ±50 mV window at every level (nan) | sigma ≤ 6 mV |
+| `cm` | tt, `ss_lv_cold`, `sf_lv_cold` | nan: the threshold moves more than 20 mV for 100 mV of input common mode | ±3 mV |
+| `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 4.9 to 33 mV | ≤ 5 mV |
+| `delay` | tt | 1.19 to 1.20 ns | ≤ 1.2 ns |
+| `delay` | `ss_lv_cold` | 1.85 to 1.90 ns | ≤ 1.2 ns |
+| `current` | tt | 158 to 159 uA | ≤ 150 uA |
+| `current` | `ff_hv_hot` | 211 to 213 uA | ≤ 150 uA |
+
+The delay bench was checked once against a waveform dump: the crossing times of `CLK` and `OUTP` read from the dump gave 1.8866 ns, and the bench printed 1.88656 ns. The current bench was checked against a separate integration of the supply and clock currents of the same run (177.91 uA against 177.925 uA on an earlier netlist), and the kickback bench against a plot of one case (25.13 mV on both).
