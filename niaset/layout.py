@@ -1,22 +1,19 @@
-"""The comparator's layout: kit-generated devices, rings and track routing, drawn by Magic."""
-
 from __future__ import annotations
 
+import os
 from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from niaset.layout_geometry import (LayoutError, Rect, load_variants, probe_script, read_probe,
-                                    save_variants, um)
+from niaset.layout_geometry import GRID, LayoutError, Rect, probe_script, read_probe, save_variants
 from niaset.layout_magic import TIMEOUT_S, run_magic
-from niaset.layout_place import (RING_WIDTH, VIA1_HALF, VIA1_LONG, Plan, normalise,
+from niaset.layout_place import (RING_WIDTH, ROW, SPREAD_STEP, VIA1_HALF, VIA1_LONG, Plan, normalise,
                                  plan_layout, variant_keys)
-from niaset.layout_route import (M2_HALF, M3_HALF, M4_HALF, SPACE, VIA2_HALF, VIA2_M2_LONG, VIA2_M3_HALF, VIA3_HALF, VIA3_M3_LONG,
-                                 VIA3_M4_HALF, Routing, route)
+from niaset.layout_route import (M2_HALF, M3_HALF, M4_HALF, SPACE, VIA2_HALF, VIA2_M2_LONG,
+                                 VIA2_M3_HALF, VIA3_HALF, VIA3_M3_LONG, VIA3_M4_HALF, Routing, route)
 
 DONE = "LAYOUT-DONE"
-
-__all__ = ["LayoutError", "write_layout", "render_tcl", "build"]
 
 
 @dataclass
@@ -79,27 +76,27 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
         if track_key is not None:
             per_track[track_key].append((lo, hi, net))
 
-    for net, used in routing.paths.items():
+    for net, used in sorted(routing.paths.items()):
         edges = routing.edges.get(net, set())
         vias = set()
-        for a, b in edges:
+        for a, b in sorted(edges):
             na, nb = nodes[a], nodes[b]
             if na.layer != nb.layer:
                 low, high = (na, nb) if na.layer < nb.layer else (nb, na)
                 vias.add((low.layer, high.layer, na.x, na.y))
                 continue
             if na.y != nb.y and na.layer in ("m2", "m4"):
-                half = M2_HALF if na.layer == "m2" else M4_HALF
+                half, end = (M2_HALF, VIA1_LONG) if na.layer == "m2" else (M4_HALF, M4_HALF)
                 y0, y1 = sorted((na.y, nb.y))
-                # square ends fill the corner where a run along the track turns
-                keep(net, na.layer, Rect(na.x - half, y0 - half, na.x + half, y1 + half))
+                # the ends reach as far as the runs along the track, filling the corners
+                keep(net, na.layer, Rect(na.x - half, y0 - end, na.x + half, y1 + end))
                 # the ends sit on two tracks, where neighbours of the same net may need joining
                 per_track[(na.layer, na.track)].append((na.x - half, na.x + half, net))
                 per_track[(na.layer, nb.track)].append((na.x - half, na.x + half, net))
             elif na.layer == "m2":
                 x0, x1 = sorted((na.x, nb.x))
-                # as tall as a via1 pad, so no notch opens beside one
-                keep(net, "m2", Rect(x0, na.y - VIA1_LONG, x1, na.y + VIA1_LONG), ("m2", na.track), x0, x1)
+                keep(net, "m2", Rect(x0, na.y - VIA1_LONG, x1, na.y + VIA1_LONG),
+                     ("m2", na.track), x0, x1)
             elif na.layer == "m3":
                 # square ends keep a short piece above the minimum area
                 y0, y1 = sorted((na.y, nb.y))
@@ -111,7 +108,7 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
                     plate = na.plate if na.kind == "captop" else nb.plate
                     x0, x1 = min(x0, max(plate.x0, x0)), max(x1, min(plate.x1, x1))
                 keep(net, "m4", Rect(x0, na.y - M4_HALF, x1, na.y + M4_HALF), ("m4", na.track), x0, x1)
-        for n in used:
+        for n in sorted(used):
             node = nodes[n]
             if node.kind == "pin" and node.owner == net:
                 x, y = node.x, node.y
@@ -126,36 +123,36 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
                      ("m2", node.track), x - VIA1_HALF, x + VIA1_HALF)
             elif node.kind == "capbot" and node.owner == net:
                 vias.add(("m2", "plate", node.x, node.y))
-        for low, high, x, y in vias:
+        for low, high, x, y in sorted(vias):
             if low == "m2":
                 drawing.add("via2", Rect(x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF))
-                keep(net, "m2", Rect(x - VIA2_M2_LONG, y - VIA2_HALF, x + VIA2_M2_LONG, y + VIA2_HALF),
-                     ("m2", y // 480), x - VIA2_M2_LONG, x + VIA2_M2_LONG)
+                # every metal2 shape on a track is as tall as a via1 pad, so none leaves a sliver
+                keep(net, "m2", Rect(x - VIA2_M2_LONG, y - VIA1_LONG, x + VIA2_M2_LONG, y + VIA1_LONG),
+                     ("m2", y // ROW), x - VIA2_M2_LONG, x + VIA2_M2_LONG)
                 if high == "m3":
-                    keep(net, "m3", Rect(x - VIA2_M3_HALF, y - VIA2_M3_HALF, x + VIA2_M3_HALF, y + VIA2_M3_HALF))
+                    keep(net, "m3", Rect(x, y, x, y).grown(VIA2_M3_HALF))
             else:
                 drawing.add("via3", Rect(x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF))
                 keep(net, "m3", Rect(x - VIA3_HALF, y - VIA3_M3_LONG, x + VIA3_HALF, y + VIA3_M3_LONG))
-                keep(net, "m4", Rect(x - VIA3_M4_HALF, y - VIA3_M4_HALF, x + VIA3_M4_HALF, y + VIA3_M4_HALF))
-    _fill_notches(drawing, per_track, nodes)
+                keep(net, "m4", Rect(x, y, x, y).grown(VIA3_M4_HALF))
+    _fill_notches(drawing, per_track)
     return metal
 
 
-def _fill_notches(drawing: Drawing, per_track, nodes) -> None:
+def _fill_notches(drawing: Drawing, per_track) -> None:
     """Close gaps narrower than the spacing rule between pieces of one net on one track."""
-    for (layer, track), pieces in per_track.items():
+    for (layer, track), pieces in sorted(per_track.items()):
         by_net: dict[str, list[tuple[int, int]]] = defaultdict(list)
         for lo, hi, net in pieces:
             by_net[net].append((lo, hi))
-        for net, spans in by_net.items():
+        for net, spans in sorted(by_net.items()):
             spans.sort()
             for (lo_a, hi_a), (lo_b, hi_b) in zip(spans, spans[1:]):
                 if 0 < lo_b - hi_a < SPACE[layer]:
+                    y = track * ROW
                     if layer == "m2":
-                        y = track * 480
                         drawing.add("m2", Rect(hi_a - 5, y - VIA1_LONG, lo_b + 5, y + VIA1_LONG))
                     elif layer == "m4":
-                        y = track * 480
                         drawing.add("m4", Rect(hi_a - 5, y - M4_HALF, lo_b + 5, y + M4_HALF))
 
 
@@ -168,7 +165,7 @@ def place_labels(drawing: Drawing, plan: Plan, metal: dict[str, list[tuple[str, 
     for port in plan.ports:
         if port in ring_for:
             ring = ring_for[port]
-            y = ring.cy
+            y = ring.cy // GRID * GRID
             drawing.labels.append((port, "m1", Rect(ring.x0, y - 85, ring.x0 + RING_WIDTH, y + 85)))
             continue
         shapes = [r for layer, r in metal.get(port, []) if layer == "m2" and r.width and r.height]
@@ -187,13 +184,19 @@ PAINT_ORDER = ["nwell", "psd", "nsd", "li", "m1", "m2", "m3", "m4", "psc", "nsc"
                "via1", "via2", "via3"]
 
 
+def _box(*values: int) -> str:
+    # Magic's internal unit changes once the first device is generated, so the box is set in um.
+    if any(v % GRID for v in values):
+        raise LayoutError(f"coordinates {values} are off the {GRID} nm grid")
+    return "box " + " ".join(f"{v / 1000:.3f}um" for v in values)
+
+
 def render_tcl(plan: Plan, drawing: Drawing) -> str:
-    lines = ["drc off", "snap internal", f"load {plan.cell} -silent", "cellname delete (UNNAMED)",
-             "# DEVICES"]
+    lines = ["drc off", f"load {plan.cell} -silent", "cellname delete (UNNAMED)", "# DEVICES"]
     for block in plan.blocks:
         for finger in block.fingers:
             key = finger.variant.key
-            lines.append(f"box {um(finger.x)} {um(finger.y)} {um(finger.x)} {um(finger.y)}")
+            lines.append(_box(finger.x, finger.y, finger.x, finger.y))
             lines.append(f"magic::gencell sky130::sky130_fd_pr__{key.model} {finger.name} "
                          f"{key.gencell_args()}")
             if finger.upsidedown:
@@ -202,7 +205,7 @@ def render_tcl(plan: Plan, drawing: Drawing) -> str:
                 lines.append("select clear")
         for cap in block.caps:
             key = cap.variant.key
-            lines.append(f"box {um(cap.x)} {um(cap.y)} {um(cap.x)} {um(cap.y)}")
+            lines.append(_box(cap.x, cap.y, cap.x, cap.y))
             lines.append(f"magic::gencell sky130::sky130_fd_pr__{key.model} {cap.name} "
                          f"{key.gencell_args()}")
             if cap.sideways:
@@ -212,11 +215,10 @@ def render_tcl(plan: Plan, drawing: Drawing) -> str:
     lines.append("# WIRING")
     for layer in PAINT_ORDER:
         for rect in drawing.paint.get(layer, []):
-            lines.append(f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}; "
-                         f"paint {MAGIC_LAYERS[layer]}")
+            lines.append(f"{_box(rect.x0, rect.y0, rect.x1, rect.y1)}; paint {MAGIC_LAYERS[layer]}")
     lines.append("# PORTS")
     for index, (name, layer, rect) in enumerate(drawing.labels, start=1):
-        lines.append(f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
+        lines.append(_box(rect.x0, rect.y0, rect.x1, rect.y1))
         lines.append(f"label {name} c {MAGIC_LAYERS[layer]}")
         lines.append(f"port make {index}")
     lines += ["select top cell", "writeall force", f"gds write {plan.cell}.gds",
@@ -224,24 +226,40 @@ def render_tcl(plan: Plan, drawing: Drawing) -> str:
     return "\n".join(lines) + "\n"
 
 
-SPREADS = (0, 1, 2, 4, 6)
+# (gap widening in steps, cost of crossing a via spot) of the floorplans tried side by side
+ATTEMPTS = ((0, 4000), (0, 1000), (1, 4000), (1, 1000), (2, 4000), (2, 1000), (4, 4000), (6, 4000))
 
 
-def build(sizing, variants: dict) -> tuple[Plan, Routing, Drawing]:
+def _attempt(job) -> tuple[int, Plan, Routing | None, str]:
+    sizing, variants, spread, reserve = job
+    plan = plan_layout(sizing, variants, spread=spread)
+    try:
+        return spread, plan, route(plan, reserve), ""
+    except LayoutError as exc:
+        return spread, plan, None, (f"gaps {spread * SPREAD_STEP} nm wider, "
+                                    f"via spot cost {reserve}: {exc}")
+
+
+def build(sizing, variants: dict, workers: int | None = None) -> tuple[Plan, Routing, Drawing]:
     """Place, route and collect every painted shape; no tool runs here.
 
-    A floorplan whose routing does not settle is given wider gaps and tried again.
+    The router does not settle on every floorplan, so several floorplans,
+    with gaps widened step by step, are routed side by side and the smallest
+    one that settles is kept.
     """
-    failures = []
-    for spread in SPREADS:
-        plan = plan_layout(sizing, variants, spread=spread)
-        try:
-            routing = route(plan)
-            break
-        except LayoutError as exc:
-            failures.append(f"gaps +{spread} tracks: {exc}")
+    normalise(sizing)
+    jobs = [(sizing, variants, spread, reserve) for spread, reserve in ATTEMPTS]
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(_attempt, jobs))
     else:
-        raise LayoutError("no floorplan could be routed:\n" + "\n".join(failures))
+        results = [_attempt(job) for job in jobs]
+    routed = [r for r in results if r[2] is not None]
+    if not routed:
+        raise LayoutError("no floorplan could be routed:\n" + "\n".join(r[3] for r in results))
+    spread, plan, routing, _ = min(routed, key=lambda r: (r[1].area_um2, r[0]))
+    plan.spread = spread
     drawing = Drawing()
     for block in plan.blocks:
         if block.well is not None:
@@ -291,5 +309,6 @@ def write_layout(sizing, out_dir: Path, timeout: float = TIMEOUT_S) -> Path:
             raise LayoutError(f"Magic did not write {path}")
     (out_dir / "summary.txt").write_text(
         f"area_um2 {plan.area_um2:.1f}\nwidth_um {plan.outer.width / 1000:.3f}\n"
-        f"height_um {plan.outer.height / 1000:.3f}\nrouting_passes {routing.passes}\n")
+        f"height_um {plan.outer.height / 1000:.3f}\nrouting_passes {routing.passes}\n"
+        f"gap_widening_nm {plan.spread * SPREAD_STEP}\n")
     return gds

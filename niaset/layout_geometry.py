@@ -1,5 +1,3 @@
-"""Shapes of the kit's generated devices, read back from Magic."""
-
 from __future__ import annotations
 
 import json
@@ -14,15 +12,6 @@ GRID = 5  # nm, Magic's internal unit for sky130A
 
 class LayoutError(NiasetError):
     """The layout cannot be planned, drawn or checked."""
-
-
-def snap(value: float) -> int:
-    """um to nm, on the 5 nm grid."""
-    return int(round(value * 1000.0 / GRID)) * GRID
-
-
-def um(value: int) -> str:
-    return f"{value / 1000.0:.3f}um"
 
 
 @dataclass(frozen=True)
@@ -141,7 +130,8 @@ class Variant:
                         key=lambda r: r.x0)
         strips = [s for s in strips if s.height >= diff.height - 2 * GRID]
         if len(strips) != 2:
-            raise LayoutError(f"{self.key.label()}: expected two source/drain strips, found {len(strips)}")
+            raise LayoutError(f"{self.key.label()}: expected two source/drain strips, "
+                              f"found {len(strips)}")
         return strips[0], strips[1]
 
     def gate_pad(self) -> Rect:

@@ -1,5 +1,3 @@
-"""Running Magic in batch on the kit's setup."""
-
 from __future__ import annotations
 
 import shutil

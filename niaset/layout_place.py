@@ -1,9 +1,6 @@
-"""Placement of the comparator: fingers in bands, groups in rings, caps in arrays."""
-
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
 
 from niaset.layout_geometry import GRID, LayoutError, Rect, Variant, VariantKey, bounding
@@ -11,16 +8,17 @@ from niaset.layout_geometry import GRID, LayoutError, Rect, Variant, VariantKey,
 ROW = 480  # metal2 track pitch, also the placement grid of every gate contact
 COL = 640  # metal3 track pitch
 
-RING_WIDTH = 230  # metal1; tap and li are 0.17 um wide on its centre line
-RING_CLEAR = 300  # device diffusion, poly, li and metal1 to the inner ring edge
+RING_WIDTH = 260  # metal1, as wide as a via1 pad; tap and li are 0.17 um wide on its centre line
+RING_CLEAR = 230  # device layers to the ring's inner edge; the n+ and p+ implants must not overlap
 WELL_OVER_TAP = 180
 BLOCK_GAP = 300
-TAP_GAP = 600  # p+ taps of two rings: their implants must be 0.38 um apart
-WELL_GAP = 1300  # n-wells on different nets
+TAP_GAP = 560  # p+ taps of two rings: their implants must be 0.38 um apart
+WELL_GAP = 1280  # n-wells that are not merged, on any nets
 CAP_GAP = 1140  # capm to foreign metal3 is 1.34 um and the plate overhangs capm by 0.2 um
 CAP_FACING_GAP = 400  # plates whose bottom contacts face each other
 CAP_CLEAR = 600
-CAP_ACCESS = 600
+CAP_ACCESS = 600  # beside the top plates, where their metal4 leads leave
+PACK_ORDERS = 6  # sort orders of the blocks tried at every width
 SPREAD_STEP = 240  # widening of every gap for each retry of a floorplan that would not route
 
 VIA1_HALF = 130
@@ -166,7 +164,8 @@ def normalise(sizing) -> tuple[str, list[str], list[Dev], list[Cap]]:
         devices.append(Dev(_field(item, "name"), _field(item, "model"), _field(item, "d"),
                            _field(item, "g"), _field(item, "s"), _field(item, "b"),
                            float(_field(item, "w")), float(_field(item, "l")),
-                           int(_field(item, "fingers", 1)), _field(item, "group") or _field(item, "name")))
+                           int(_field(item, "fingers", 1)),
+                           _field(item, "group") or _field(item, "name")))
     caps = []
     for item in _field(sizing, "capacitors", ()):
         count = int(_field(item, "fingers", 1) or 1)
@@ -454,11 +453,6 @@ def polarity(devices: list[Dev], group: str) -> str:
     return kinds.pop()
 
 
-def _chunks(items: list, count: int) -> list[list]:
-    size = math.ceil(len(items) / count) if items else 0
-    return [items[i * size:(i + 1) * size] for i in range(count)]
-
-
 def _stack(bands: list[list[Finger]]) -> list[list[Finger]]:
     bands = [b for b in bands if b]
     if len(bands) >= 2:
@@ -481,33 +475,51 @@ def generic_block(name: str, devices: list[Dev], variants: dict, ring_net: str, 
 
 def symmetric_block(name: str, devices: list[Dev], variants: dict, ring_net: str, kind: str,
                     count: int) -> Block:
-    """Pairs mirrored about the block's centre, unpaired devices in the middle."""
+    """Pairs mirrored about the block's centre, unpaired devices in the middle.
+
+    Pair fingers and single fingers are dealt to the bands widest first, each
+    to the band that is narrowest so far, and every band is mirrored on its own.
+    """
     pairs, singles = pairs_of(devices)
-    left: list[Finger] = []
-    right: list[Finger] = []
-    for first, second in pairs:
+    units: list[tuple[int, int, list[Finger]]] = []
+    for order, (first, second) in enumerate(pairs):
         for i in range(first.fingers):
-            left.append(make_finger(first, i, variants, flip=bool(i % 2)))
-            right.append(make_finger(second, i, variants, flip=not i % 2))
-    middle = [make_finger(dev, i, variants, flip=bool(i % 2))
-              for dev in singles for i in range(dev.fingers)]
+            twin = [make_finger(first, i, variants, flip=bool(i % 2)),
+                    make_finger(second, i, variants, flip=not i % 2)]
+            units.append((2 * variants[first.key].width, order, twin))
+    for order, dev in enumerate(singles, start=len(pairs)):
+        for i in range(dev.fingers):
+            finger = make_finger(dev, i, variants, flip=bool(i % 2))
+            units.append((variants[dev.key].width, order, [finger]))
+    loads = [0] * count
+    dealt: list[list[tuple[int, list[Finger]]]] = [[] for _ in range(count)]
+    for width, order, unit in sorted(units, key=lambda u: (-u[0], u[1])):
+        band = loads.index(min(loads))
+        loads[band] += width
+        dealt[band].append((order, unit))
     bands = []
-    for lefts, mids, rights in zip(_chunks(left, count), _chunks(middle, count), _chunks(right, count)):
-        bands.append(list(reversed(lefts)) + mids + rights)
+    for items in dealt:
+        items.sort(key=lambda item: item[0])
+        left = [unit[0] for _, unit in items if len(unit) == 2]
+        right = [unit[1] for _, unit in items if len(unit) == 2]
+        middle = [unit[0] for _, unit in items if len(unit) == 1]
+        bands.append(list(reversed(left)) + middle + right)
     block = block_from_bands(name, kind, _stack(bands), ring_net)
     block.axis = True
     return block
 
 
 def quad_block(devices: list[Dev], variants: dict, ring_net: str) -> Block:
-    if len({(d.key, d.fingers) for d in devices}) != 1:
-        raise LayoutError("the quad's four devices must share W, L and finger count")
+    # W may differ, so that a deliberately narrowed input device can still be drawn
+    if len({(d.model, d.l, d.fingers) for d in devices}) != 1:
+        raise LayoutError("the quad's four devices must share model, L and finger count")
     if polarity(devices, QUAD_GROUP) != "n":
         raise LayoutError("the quad is drawn for nMOS devices only")
     by_name = {d.name: d for d in devices}
     rows = quad_rows([d.name for d in devices], devices[0].fingers)
-    dummy = Dev("DUMMY", devices[0].model, ring_net, ring_net, ring_net, ring_net,
-                devices[0].w, devices[0].l, 1, QUAD_GROUP)
+    widest = max(devices, key=lambda d: d.w)
+    dummy = Dev("DUMMY", widest.model, ring_net, ring_net, ring_net, ring_net,
+                widest.w, widest.l, 1, QUAD_GROUP)
     bands = []
     for r, row in enumerate(rows):
         count: dict[str, int] = {}
@@ -528,7 +540,8 @@ def quad_block(devices: list[Dev], variants: dict, ring_net: str) -> Block:
     return block
 
 
-def cap_block(name: str, caps: list[Cap], variants: dict, columns: int = 2, access: int = CAP_ACCESS) -> Block:
+def cap_block(name: str, caps: list[Cap], variants: dict, columns: int = 2,
+              access: int = CAP_ACCESS) -> Block:
     """Capacitors in columns of two; bottom contacts face each other in the middle."""
     count = len(caps)
     columns = min(columns, count)
@@ -568,6 +581,7 @@ class Plan:
     rows: int  # metal2 tracks, y = k * ROW
     columns: list[int]
     quad_rows: list[list[str]] = field(default_factory=list)
+    spread: int = 0
 
     @property
     def area_um2(self) -> float:
@@ -643,17 +657,20 @@ def gap_between(a, b, spread: int = 0) -> int:
 
 
 def plan_layout(sizing, variants: dict, width_um: float | None = None, spread: int = 0) -> Plan:
-    """The floorplan of least area; spread widens every gap by that many tracks."""
+    """The floorplan of least area; every gap is widened by spread times SPREAD_STEP."""
     cell, ports, devices, caps = normalise(sizing)
     if not devices and not caps:
         raise LayoutError("the sizing holds no devices")
+    missing = [k.label() for k in variant_keys(devices, caps) if k not in variants]
+    if missing:
+        raise LayoutError(f"no generated cell for {', '.join(missing)}")
     options, substrate = block_options(devices, caps, variants, spread)
     widest_axis = max((min(o.box.width for o in opts) for opts in options if opts[0].axis), default=0)
     start = max(widest_axis, 8000)
     widths = [int(width_um * 1000)] if width_um else list(range(start, start + 16001, 960))
     best = None
     for width in widths:
-        for order in range(3):
+        for order in range(PACK_ORDERS):
             blocks = _pack(options, width, order, spread)
             if blocks is None:
                 continue
@@ -698,7 +715,10 @@ def _pack(options: list[list[Block]], width: int, order: int = 0, spread: int = 
     others = [opts for opts in options if not opts[0].axis]
     keys = [lambda o: -min(b.box.width * b.box.height for b in o),
             lambda o: -min(b.box.height for b in o),
-            lambda o: -min(b.box.width for b in o)]
+            lambda o: -min(b.box.width for b in o),
+            lambda o: -max(b.box.height for b in o),
+            lambda o: -max(b.box.width for b in o),
+            lambda o: (o[0].kind, -min(b.box.width * b.box.height for b in o))]
     others.sort(key=keys[order % len(keys)])
     placed: list[_Spot] = []
     top = 0
@@ -752,13 +772,6 @@ def _axis_rank(opts: list[Block]) -> tuple:
         if word in name:
             return (2 + i, name)
     return (9, name)
-
-
-def _put(block: Block, x: int, top: int) -> Block:
-    """Move a block so its box starts at x and ends below top, on the track grid."""
-    dy = (top - block.box.height) - block.box.y0
-    dy = -ceil_to(-dy, ROW)  # down to the grid so gate contacts stay on tracks
-    return block.moved((x - block.box.x0) // GRID * GRID, dy)
 
 
 def _separate(blocks: list[Block], spread: int = 0) -> list[Block]:

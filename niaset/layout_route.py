@@ -1,12 +1,11 @@
-"""Track router: metal2 rows, metal3 columns and metal4 rows, negotiated congestion."""
-
 from __future__ import annotations
 
 import heapq
 from dataclasses import dataclass, field
 
 from niaset.layout_geometry import LayoutError, Rect
-from niaset.layout_place import ROW, VIA1_HALF, VIA1_LONG, Plan, extension, strip_offsets
+from niaset.layout_place import (RING_WIDTH, ROW, VIA1_HALF, Plan, extension,
+                                 strip_offsets)
 
 # Pads and wires, half sizes in nm, as the Magic contact types need them.
 VIA2_HALF = 140
@@ -15,7 +14,7 @@ VIA2_M3_HALF = 165
 VIA3_HALF = 160
 VIA3_M3_LONG = 190
 VIA3_M4_HALF = 165
-M2_HALF = 140  # as tall as a via2 pad, so pads leave no notches
+M2_HALF = 140  # runs across the rows, as wide as a via2 pad
 M3_HALF = 165
 M4_HALF = 165
 SPACE = {"m2": 140, "m3": 300, "m4": 300}
@@ -105,21 +104,25 @@ def _blocked_m4(x: int, y: int, plan: Plan) -> bool:
     return False
 
 
-def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
-    graph = Graph()
-    inner = plan.outer
-    rows = [k for k in range(plan.rows) if 0 < k * ROW < inner.y1]
-    columns = plan.columns
-    pins_by_row: dict[int, list[tuple[int, str, str, str, Rect | None]]] = {}
-    terminals: list[Terminal] = []
-    pending: list[tuple[str, str, list[tuple[int, int, str]], bool]] = []
-    reaches: dict[tuple[int, int], Rect] = {}
+@dataclass
+class _Spot:
+    layer: str
+    row: int
+    x: int
+    kind: str
+    net: str
+    plate: Rect | None = None
 
-    def want(net, name, spots, strip=True):
-        pending.append((net, name, spots, strip))
 
-    # DEVICE TERMINALS
+def _terminals(plan: Plan, rows: list[int]) -> list[tuple[Terminal, list[_Spot], dict]]:
+    """Every terminal with the places where a via or a lead may reach it."""
+    found = []
+
+    def add(net, name, spots, strip=True, reach=None):
+        found.append((Terminal(net, name, [], strip), spots, reach or {}))
+
     for block in plan.blocks:
+        # DEVICES
         for finger in block.fingers:
             gate = finger.gate_pad()
             if gate.cy % ROW:
@@ -128,175 +131,163 @@ def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
             offsets = strip_offsets(finger.variant)
             if not offsets:
                 raise LayoutError(f"{finger.name}: no track crosses its strips")
-            reach = extension(finger.variant)
+            beyond = extension(finger.variant)
             left, right = finger.strips()
             for side, strip, net in (("left", left, finger.left), ("right", right, finger.right)):
                 if (finger.name, side) in block.tied:
                     continue
-                spots = [(k_gate + off // ROW, strip.cx, "pin") for off in offsets]
-                if side == "right" and reach is not None:
-                    k = k_gate + reach[0] // ROW
-                    spots.append((k, strip.cx, "pin"))
-                    reaches[(k, strip.cx)] = finger.place(reach[1])
-                want(net, f"{finger.name}.{side}", spots)
-            want(finger.gate, f"{finger.name}.gate", [(k_gate, gate.cx, "pin")], strip=False)
+                spots = [_Spot("m2", k_gate + off // ROW, strip.cx, "pin", net) for off in offsets]
+                reach = {}
+                if side == "right" and beyond is not None:
+                    spots.append(_Spot("m2", k_gate + beyond[0] // ROW, strip.cx, "pin", net))
+                    reach[len(spots) - 1] = finger.place(beyond[1])
+                add(net, f"{finger.name}.{side}", spots, reach=reach)
+            add(finger.gate, f"{finger.name}.gate", [_Spot("m2", k_gate, gate.cx, "pin", finger.gate)],
+                strip=False)
         # RINGS
         if block.ring is not None:
-            want(block.ring_net, f"{block.name}.ring", _ring_spots(block.ring, rows))
+            add(block.ring_net, f"{block.name}.ring", _ring_spots(block.ring, rows, block.ring_net))
         # CAPACITORS
         for cap in block.caps:
             plate = cap.place(cap.variant.plate())
             capm = cap.place(cap.variant.capm())
-            contact = cap.place(cap.variant.bottom_contact())
-            x = (capm.x1 + 400) if contact.x0 > capm.x1 else (capm.x0 - 400)
-            spots = [(k, x, "capbot") for k in rows
+            facing_right = cap.place(cap.variant.bottom_contact()).x0 > capm.x1
+            # bottom plate: a via2 between the capm edge and the via3 strip
+            x = capm.x1 + 400 if facing_right else capm.x0 - 400
+            spots = [_Spot("m2", k, x, "capbot", cap.bottom) for k in rows
                      if plate.y0 + 300 <= k * ROW - VIA2_HALF and k * ROW + VIA2_HALF <= plate.y1 - 300]
-            want(cap.bottom, f"{cap.name}.bottom", spots)
+            add(cap.bottom, f"{cap.name}.bottom", spots)
+            # top plate: a metal4 lead leaving on the side away from the bottom contact
             top = cap.place(cap.variant.top_plate())
-            edge = (top.x0 + 200) if contact.x0 > capm.x1 else (top.x1 - 200)
-            spots = [(k, edge, "captop") for k in rows if k % 2 == 0
+            edge = top.x0 + 200 if facing_right else top.x1 - 200
+            spots = [_Spot("m4", k, edge, "captop", cap.top, top) for k in rows if k % 2 == 0
                      and top.y0 + 200 <= k * ROW - M4_HALF and k * ROW + M4_HALF <= top.y1 - 200]
-            want(cap.top, f"{cap.name}.top", [(k, edge, "captop:" + str(id(top))) for k, edge, _ in spots])
-            for k, _, _ in spots:
-                pins_by_row.setdefault(("m4", k), []).append((edge, "captop", cap.top, f"{cap.name}.top", top))
-    want(plan.ring_net, "outer.ring", _ring_spots(plan.outer, rows))
+            add(cap.top, f"{cap.name}.top", spots)
+    add(plan.ring_net, "outer.ring", _ring_spots(plan.outer, rows, plan.ring_net))
+    return found
 
-    for net, name, spots, strip in pending:
-        for k, x, kind in spots:
-            if kind.startswith("captop"):
-                continue
-            pins_by_row.setdefault(("m2", k), []).append((x, kind, net, name, None))
+
+def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
+    graph = Graph()
+    rows = [k for k in range(plan.rows) if 0 < k * ROW < plan.outer.y1]
+    columns = plan.columns
+    wanted = _terminals(plan, rows)
+    spots_on: dict[tuple[str, int], list[_Spot]] = {}
+    for _, spots, _ in wanted:
+        for spot in spots:
+            spots_on.setdefault((spot.layer, spot.row), []).append(spot)
 
     # NODES
     index: dict[tuple, int] = {}
     m2_rows: dict[int, list[int]] = {}
     for k in rows:
-        y = k * ROW
-        items = [(x, "track", "", "", None) for x in columns]
-        items += pins_by_row.get(("m2", k), [])
-        for x, kind, net, name, plate in sorted(items, key=lambda t: t[0]):
-            key = ("m2", k, x, net if kind != "track" else "")
-            if key in index:
-                continue
-            extent = VIA1_HALF if kind == "pin" else VIA2_M2_LONG
-            node = graph.add(Node("m2", k, x, x, y, extent, kind, net))
-            index[key] = node
-            m2_rows.setdefault(k, []).append(node)
+        items = [_Spot("m2", k, x, "track", "") for x in columns] + spots_on.get(("m2", k), [])
+        for spot in sorted(items, key=lambda t: (t.x, t.net)):
+            key = ("m2", k, spot.x, spot.net)
+            if key not in index:
+                extent = VIA1_HALF if spot.kind == "pin" else VIA2_M2_LONG
+                node = Node("m2", k, spot.x, spot.x, k * ROW, extent, spot.kind, spot.net)
+                index[key] = graph.add(node)
+                m2_rows.setdefault(k, []).append(index[key])
     m3_cols: dict[int, list[int]] = {}
     for j, x in enumerate(columns):
         for k in rows:
-            y = k * ROW
-            if _blocked_m3(x, y, plan):
-                continue
-            node = graph.add(Node("m3", j, y, x, y, VIA3_M3_LONG))
-            index[("m3", j, k)] = node
-            m3_cols.setdefault(j, []).append(node)
+            if not _blocked_m3(x, k * ROW, plan):
+                index[("m3", j, k)] = graph.add(Node("m3", j, k * ROW, x, k * ROW, VIA3_M3_LONG))
+                m3_cols.setdefault(j, []).append(index[("m3", j, k)])
     m4_rows: dict[int, list[int]] = {}
     for k in rows:
         if k % 2:
             continue
-        y = k * ROW
-        items = [(x, "track", "", "", None) for x in columns if not _blocked_m4(x, y, plan)]
-        items += pins_by_row.get(("m4", k), [])
-        for x, kind, net, name, plate in sorted(items, key=lambda t: t[0]):
-            node = graph.add(Node("m4", k, x, x, y, VIA3_M4_HALF, kind, net, plate))
-            if kind == "captop":
-                index[("captop", k, x, net)] = node
-            else:
-                index[("m4", k, x)] = node
-            m4_rows.setdefault(k, []).append(node)
+        items = [_Spot("m4", k, x, "track", "") for x in columns if not _blocked_m4(x, k * ROW, plan)]
+        items += spots_on.get(("m4", k), [])
+        for spot in sorted(items, key=lambda t: (t.x, t.net)):
+            key = ("m4", k, spot.x, spot.net)
+            index[key] = graph.add(Node("m4", k, spot.x, spot.x, k * ROW, VIA3_M4_HALF, spot.kind,
+                                        spot.net, spot.plate))
+            m4_rows.setdefault(k, []).append(index[key])
 
-    # EDGES
+    # EDGES ALONG TRACKS
     for track_nodes in m2_rows.values():
         for a, b in zip(track_nodes, track_nodes[1:]):
             graph.link(a, b, graph.nodes[b].pos - graph.nodes[a].pos)
-    m4_keepout = _m4_keepout(plan)
-    for track_nodes in m4_rows.values():
-        for a, b in zip(track_nodes, track_nodes[1:]):
-            na, nb = graph.nodes[a], graph.nodes[b]
-            wire = Rect(na.x, na.y - M4_HALF, nb.x, nb.y + M4_HALF)
-            if na.kind == "captop" or nb.kind == "captop":
-                plate = na.plate if na.kind == "captop" else nb.plate
-                # a plate is left on its outer side only
-                inside = wire.overlaps(Rect(plate.x0 + 300, plate.y0, plate.x1 - 300, plate.y1))
-                if inside or any(wire.overlaps(k) for k in m4_keepout if not k.overlaps(plate)):
-                    continue
-            elif any(wire.overlaps(k) for k in m4_keepout):
-                continue
-            graph.link(a, b, nb.pos - na.pos)
     for track_nodes in m3_cols.values():
         for a, b in zip(track_nodes, track_nodes[1:]):
             if graph.nodes[b].pos - graph.nodes[a].pos == ROW:
                 graph.link(a, b, ROW)
-    # short runs against the preferred direction, mainly under and beside the capacitors
+    keepout = _m4_keepout(plan)
+    for track_nodes in m4_rows.values():
+        for a, b in zip(track_nodes, track_nodes[1:]):
+            na, nb = graph.nodes[a], graph.nodes[b]
+            wire = Rect(na.x, na.y - M4_HALF, nb.x, nb.y + M4_HALF)
+            plate = na.plate or nb.plate
+            if plate is not None:
+                # a plate is left on its outer side only
+                inside = wire.overlaps(Rect(plate.x0 + 300, plate.y0, plate.x1 - 300, plate.y1))
+                if inside or any(wire.overlaps(k) for k in keepout if not k.overlaps(plate)):
+                    continue
+            elif any(wire.overlaps(k) for k in keepout):
+                continue
+            graph.link(a, b, nb.pos - na.pos)
+
+    # SHORT RUNS ACROSS THE PREFERRED DIRECTION, MAINLY UNDER AND BESIDE THE CAPACITORS
     for x in columns:
         for k in rows:
             below, above = index.get(("m2", k, x, "")), index.get(("m2", k + 1, x, ""))
             if below is not None and above is not None:
                 graph.link(below, above, ROW * JOG_FACTOR)
-            below, above = index.get(("m4", k, x)), index.get(("m4", k + 2, x))
+            below, above = index.get(("m4", k, x, "")), index.get(("m4", k + 2, x, ""))
             if below is not None and above is not None:
                 graph.link(below, above, 2 * ROW * JOG_FACTOR)
+
+    # VIAS
     for j, x in enumerate(columns):
         for k in rows:
             m3 = index.get(("m3", j, k))
             if m3 is None:
                 continue
-            m2 = index.get(("m2", k, x, ""))
-            if m2 is not None:
-                graph.link(m2, m3, VIA_COST, via=True)
-            m4 = index.get(("m4", k, x))
-            if m4 is not None:
-                graph.link(m3, m4, VIA_COST, via=True)
+            for other in (index.get(("m2", k, x, "")), index.get(("m4", k, x, ""))):
+                if other is not None:
+                    graph.link(other, m3, VIA_COST, via=True)
 
     # NEIGHBOURS TOO CLOSE TO CARRY TWO NETS
     for layer, tracks in (("m2", m2_rows), ("m3", m3_cols), ("m4", m4_rows)):
-        space = SPACE[layer]
         for track_nodes in tracks.values():
+            widest = max(graph.nodes[n].extent for n in track_nodes)
             for i, a in enumerate(track_nodes):
                 na = graph.nodes[a]
                 for b in track_nodes[i + 1:]:
                     nb = graph.nodes[b]
-                    reach_a = _reach(na)
-                    reach_b = _reach(nb)
-                    if nb.pos - na.pos >= reach_a + reach_b + space:
+                    if nb.pos - na.pos >= na.extent + widest + SPACE[layer]:
                         break
-                    graph.near[a].append(b)
-                    graph.near[b].append(a)
+                    if nb.pos - na.pos < na.extent + nb.extent + SPACE[layer]:
+                        graph.near[a].append(b)
+                        graph.near[b].append(a)
 
-    for net, name, spots, strip in pending:
-        nodes = []
-        terminal = Terminal(net, name, nodes, strip)
-        for k, x, kind in spots:
-            if kind.startswith("captop"):
-                nodes.append(index[("captop", k, x, net)])
-            else:
-                nodes.append(index[("m2", k, x, net)])
-                if (k, x) in reaches and strip:
-                    terminal.reach[nodes[-1]] = reaches[(k, x)]
+    terminals = []
+    for terminal, spots, reach in wanted:
+        for i, spot in enumerate(spots):
+            node = index[(spot.layer, spot.row, spot.x, spot.net)]
+            terminal.nodes.append(node)
+            if i in reach:
+                terminal.reach[node] = reach[i]
         terminals.append(terminal)
     return graph, terminals
 
 
-def _reach(node: Node) -> int:
-    # the metal4 nodes around a plate are blocked already, so a plate lead reaches no further
-    return node.extent
-
-
-def _ring_spots(ring: Rect, rows: list[int]) -> list[tuple[int, int, str]]:
-    from niaset.layout_place import RING_WIDTH
+def _ring_spots(ring: Rect, rows: list[int], net: str) -> list[_Spot]:
     spots = []
     for k in rows:
-        y = k * ROW
-        if ring.y0 + RING_WIDTH + 200 <= y <= ring.y1 - RING_WIDTH - 200:
-            spots.append((k, ring.x0 + RING_WIDTH // 2, "pin"))
-            spots.append((k, ring.x1 - RING_WIDTH // 2, "pin"))
+        if ring.y0 + RING_WIDTH + 200 <= k * ROW <= ring.y1 - RING_WIDTH - 200:
+            spots.append(_Spot("m2", k, ring.x0 + RING_WIDTH // 2, "pin", net))
+            spots.append(_Spot("m2", k, ring.x1 - RING_WIDTH // 2, "pin", net))
     return spots
 
 
 # NEGOTIATED ROUTING
 class Router:
-    def __init__(self, graph: Graph, terminals: list[Terminal]):
+    def __init__(self, graph: Graph, terminals: list[Terminal], reserve: int = RESERVED_COST):
+        self.reserve = reserve
         self.graph = graph
         self.terminals = terminals
         self.count = len(graph.nodes)
@@ -336,7 +327,7 @@ class Router:
         if self.hard and pres:
             return float("inf")
         owner = self.pin_owner[n]
-        extra = RESERVED_COST if owner and owner != net else 0
+        extra = self.reserve if owner and owner != net else 0
         return cost * (1.0 + self.pres_fac * pres) * 300 + extra
 
     def route_net(self, net: str) -> bool:
@@ -415,7 +406,7 @@ class Router:
             parent[state] = None
             heapq.heappush(heap, (g + guess(s), g, s, False))
         while heap:
-            f, g, n, fresh = heapq.heappop(heap)
+            _, g, n, fresh = heapq.heappop(heap)
             state = (n, fresh)
             if g > best.get(state, float("inf")):
                 continue
@@ -426,7 +417,6 @@ class Router:
                     path.append(cursor[0])
                     cursor = parent[cursor]
                 return path[::-1]
-            node = nodes[n]
             for m, step, via in graph.adj[n]:
                 if via and fresh:
                     continue  # a metal3 piece between two vias needs some length
@@ -551,8 +541,9 @@ class Router:
         return True
 
 
-def route(plan: Plan) -> Routing:
+def route(plan: Plan, reserve: int = RESERVED_COST) -> Routing:
+    """Route every net; ``reserve`` is what crossing another net's via spot costs."""
     graph, terminals = build_graph(plan)
-    router = Router(graph, terminals)
+    router = Router(graph, terminals, reserve)
     passes = router.run()
     return Routing(graph.nodes, router.paths, router.edges, terminals, passes)

@@ -9,8 +9,8 @@ import pytest
 from conftest import CASES
 from niaset import layout, layout_magic
 from niaset.layout_geometry import LayoutError, load_variants
-from niaset.layout_place import (Dev, centroid_offsets, finger_centroids, normalise, quad_block,
-                                 quad_rows)
+from niaset.layout_place import (RING_WIDTH, Dev, centroid_offsets, finger_centroids, normalise,
+                                 quad_block, quad_rows)
 
 SMALL = CASES / "layout_small.json"
 VARIANTS = CASES / "layout_small_variants.json"
@@ -68,8 +68,10 @@ def test_every_group_has_a_closed_ring(small, built):
     for block in plan.blocks:
         if block.ring is None:
             continue
+        inner = block.ring.grown(-RING_WIDTH)
         for finger in block.fingers:
-            assert block.ring.grown(-230).x0 < finger.box.x0 and finger.box.x1 < block.ring.grown(-230).x1
+            assert inner.x0 < finger.box.x0 and finger.box.x1 < inner.x1
+            assert inner.y0 < finger.box.y0 and finger.box.y1 < inner.y1
         if block.kind == "p":
             assert block.well.x0 < block.ring.x0 and block.ring.x1 < block.well.x1
     assert all(b.box.x0 > plan.outer.x0 and b.box.x1 < plan.outer.x1 for b in plan.blocks)
@@ -98,6 +100,16 @@ def test_quad_fingers_centre_on_the_quad(small, variants):
     assert ends[0].dummy and ends[-1].dummy
 
 
+def test_quad_with_a_narrowed_device_still_centres_in_x(small, variants):
+    devices = [d for d in normalise(small)[2] if d.group == "quad"]
+    first = devices[0]
+    narrow = Dev(first.name, first.model, first.d, first.g, first.s, first.b, 0.5, first.l,
+                 first.fingers, "quad")
+    block = quad_block([narrow] + devices[1:], variants, "VSS")
+    for dx, _ in finger_centroids(block).values():
+        assert abs(dx) <= 5
+
+
 def test_quad_one_finger_off_is_refused(small, variants):
     devices = [d for d in normalise(small)[2] if d.group == "quad"]
     odd = [Dev(d.name, d.model, d.d, d.g, d.s, d.b, d.w, d.l, 3, d.group) for d in devices]
@@ -114,7 +126,7 @@ def test_quad_one_finger_off_is_refused(small, variants):
 # INPUTS THAT CANNOT BE DRAWN
 def test_group_mixing_nmos_and_pmos_is_refused(small, variants):
     broken = copy.deepcopy(small)
-    broken["devices"][5]["group"] = "tail"
+    broken["devices"][6]["group"] = "tail"
     with pytest.raises(LayoutError, match="mixes"):
         layout.build(broken, variants)
 
@@ -129,7 +141,7 @@ def test_second_substrate_net_is_refused(small, variants):
 def test_unknown_device_shape_is_refused(small, variants):
     broken = copy.deepcopy(small)
     broken["devices"][4]["w"] = 1.01
-    with pytest.raises(KeyError):
+    with pytest.raises(LayoutError, match="no generated cell"):
         layout.build(broken, variants)
 
 
