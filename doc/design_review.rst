@@ -1,7 +1,7 @@
 Design review of the comparator plan
 ====================================
 
-The plan was reviewed before design work, and the findings below were taken into it. A second set of cases came later from a reading of the plan and the specification (rows C1 to C4). Rows N1 to N3 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Where the covering test belongs to a later part, the row says so.
+Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N3 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Where the covering test belongs to a later part, the row says so.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from niaset.layout_geometry import GRID, LayoutError, Rect, Variant, VariantKey, bounding
+from niaset.sizing import Device
 
 ROW = 480  # metal2 track pitch, also the placement grid of every gate contact
 COL = 640  # metal3 track pitch
@@ -119,18 +120,7 @@ class Block:
 
 # DEVICE NORMALISATION
 @dataclass(frozen=True)
-class Dev:
-    name: str
-    model: str
-    d: str
-    g: str
-    s: str
-    b: str
-    w: float
-    l: float  # noqa: E741
-    fingers: int
-    group: str
-
+class Dev(Device):
     @property
     def key(self) -> VariantKey:
         return VariantKey(self.model, float(self.w), float(self.l))

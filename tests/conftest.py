@@ -1,5 +1,3 @@
-"""Shared helpers for the niaset tests."""
-
 from __future__ import annotations
 
 import os

@@ -1,20 +1,3 @@
-"""The netlist writer, and the kit's multi-finger form checked by simulation.
-
-The writer puts a device of N fingers as ``m=N mult=N``. The simulations
-show why, with the kit's mismatch models (corner tt_mm):
-
-* ``w=1 l=0.15 m=4 mult=4`` draws the current of four separate
-  ``w=1 l=0.15`` devices in parallel, with the same mean and the same
-  mismatch spread;
-* ``m=4`` alone draws the spread of one finger (the kit divides the
-  threshold mismatch by sqrt(l*w*mult)), clearly larger.
-
-Each kind of device is one deck of INSTANCES instances, each with its own
-drain source, so that every instance draws its own mismatch and the deck
-costs one model load (about 6 s). The three decks run at once, each in its
-own folder, with a fixed seed.
-"""
-
 from __future__ import annotations
 
 import os

@@ -1,10 +1,3 @@
-"""The sizing check, through both commands that use it.
-
-Every bad sizing file stops ``niaset netlist`` and ``niaset layout`` with one
-line ``niaset: error: FILE: DEVICE: what is allowed`` on stderr, exit 1, no
-traceback and no file written. Good files pass the same check.
-"""
-
 from __future__ import annotations
 
 import json

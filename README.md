@@ -1,6 +1,6 @@
 # niaset
 
-Niaset sizes matched comparators and register-file sense paths on SkyWater SKY130 (kit `sky130A`) for a 1.2 V supply. This release carries the sub-ADC comparator of a 2.5-bit pipeline stage as a hand-sized netlist and a generated Magic layout, and it is not signed off yet (see `signoff/pending`).
+Niaset sizes matched comparators and register-file sense paths on SkyWater SKY130 (kit `sky130A`) for a 1.2 V supply. This release carries the sub-ADC comparator of a 2.5-bit pipeline stage as a netlist sized ahead of the sizing tool and a generated Magic layout, and it is not signed off yet (see `signoff/pending`).
 
 ## On a fresh machine
 

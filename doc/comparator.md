@@ -1,6 +1,6 @@
 # Sub-ADC comparator, v0
 
-The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: two nMOS pairs, one for the input and one for the reference, a clocked preamplifier that keeps the latch's kickback off the sampled node, and a latch enabled by a delayed clock. Version 0 is sized by hand in `designs/comparator_v0.json`, and `niaset netlist comparator` writes `cells/comparator.spice` from it.
+The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: two nMOS pairs, one for the input and one for the reference, a clocked preamplifier that keeps the latch's kickback off the sampled node, and a latch enabled by a delayed clock. The sizes of version 0 are set directly in `designs/comparator_v0.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from that file.
 
 Version 0 does not meet its specification yet. The figures are in the last section, the open rows stand in `signoff/pending`, and the causes are given below so that the next version can be sized against them.
 
@@ -27,7 +27,7 @@ Each input reaches the preamplifier through a 9 um x 9 um MIM capacitor (162 fF)
 - `DX` and `DY` are precharged to `VDD` and integrate down during the compare phase.
 - The latch regenerates on an nMOS pair from outputs precharged high. The input devices, driven by `DX` and `DY`, sit in parallel with the cross-coupled pair on a tail that a delayed clock turns on.
 
-## Hand calculation
+## Sizing estimates
 
 | Quantity | Estimate | Basis |
 |---|---|---|
@@ -72,3 +72,21 @@ Each figure was made on commit 3ae4b11 with `signoff sim signoff/comparator.toml
 | `current` | `ff_hv_hot` | 211 to 213 uA | ≤ 150 uA |
 
 The delay bench was checked once against a waveform dump: the crossing times of `CLK` and `OUTP` read from the dump gave 1.8866 ns, and the bench printed 1.88656 ns. The current bench was checked against a separate integration of the supply and clock currents of the same run (177.91 uA against 177.925 uA on an earlier netlist), and the kickback bench against a plot of one case (25.13 mV on both).
+
+## Figures after extraction
+
+The layout passes the kit's DRC (KLayout deck and Magic), LVS with device sizes, and extraction. Its bounding box with the outer ring is 35.8 um x 51.3 um, or 1835 um2 against the 1500 um2 row. The groups and their rings alone take 1330 um2, so the floorplan cannot reach the row without fewer groups or smaller capacitors.
+
+The figures below come from `bash .ci/run` on a clean clone of commit 94d3cc4, which runs `signoff run signoff/comparator.toml` on the extracted netlist.
+
+| Row | Figure | Limit |
+|---|---|---|
+| `offset_sigma_*` | no value: in 40 of 40 samples both ends of the ±50 mV window decide alike | ≤ 6 mV |
+| `offset_systematic` | no value at any corner | ±5 mV |
+| `decision_delay` | no value at `ss_lv_cold` and `ss_lv_hot` | ≤ 1.2 ns |
+| `kickback` | 6.0 to 50.5 mV, worst at `ff_hv_hot` | ≤ 5 mV |
+| `supply_current` | 190 to 283 uA, worst at `fs_hv_hot` | ≤ 150 uA |
+| `cm_offset_shift` | no value at any corner | ±3 mV |
+| `area` | 1835 um2 | ≤ 1500 um2 |
+
+The extracted latch sees unequal wiring capacitance on its two outputs (459.8 fF of wiring in all), and because v0's latch decides before the preamplifier has a signal, that imbalance alone sets the decision. The narrowed input device (`tests/faults/narrow_input_device.patch`) builds, extracts and simulates, but it cannot be caught while `offset_systematic` fails without it.

@@ -1,0 +1,18 @@
+# CI run time
+
+Measured with `bash .ci/run` on a clean clone of commit 94d3cc4, on this 8-core machine. The whole run took 5 min 14 s of wall time and 25 min 53 s of processor time, so a 2-core machine needs about 15 min, inside the 60 min budget.
+
+| Part | Transients | Model loads | Wall time (8 cores) |
+|---|---|---|---|
+| Tool check and `make test` | small | 4 | 31 s |
+| Netlist and layout (eight floorplan attempts in parallel) | none | none | 50 s |
+| DRC, LVS and extraction | none | none | 11 s |
+| `offset` at 7 corners | 672 | 7 | part of the spec check (131 s) |
+| `offset_mc`, 40 samples | 2,880 | 40 | part of the spec check |
+| `cm` at 7 corners | 1,512 | 7 | part of the spec check |
+| `delay` at 2 corners | 144 | 2 | part of the spec check |
+| `kickback` at 7 corners | 315 | 7 | part of the spec check |
+| `current` at 7 corners | 42 (10 periods each) | 7 | part of the spec check |
+| Fault `narrow_input_device` (netlist, layout, extraction, `offset` at 7 corners) | 672 | 7 | 101 s |
+
+A transient of the extracted comparator takes about 0.3 s, and a model load about 6 s. Searches stop early where both window edges decide alike, so the counts above are upper bounds.
