@@ -1,6 +1,6 @@
 # CI run time
 
-Measured with `bash .ci/run` on a clean clone of commit 94d3cc4, on this 8-core machine. The whole run took 5 min 14 s of wall time and 25 min 53 s of processor time, so a 2-core machine needs about 15 min, inside the 60 min budget.
+Measured with `bash .ci/run` on a clean clone of commit 94d3cc4, on this 8-core machine. The whole run took 5 min 14 s of wall time and 25 min 53 s of processor time, which puts a 2-core machine at roughly 15 min. That is an estimate from the processor time and was not measured on 2 cores.
 
 | Part | Transients | Model loads | Wall time (8 cores) |
 |---|---|---|---|
@@ -15,4 +15,4 @@ Measured with `bash .ci/run` on a clean clone of commit 94d3cc4, on this 8-core 
 | `current` at 7 corners | 42 (10 periods each) | 7 | part of the spec check |
 | Fault `narrow_input_device` (netlist, layout, extraction, `offset` at 7 corners) | 672 | 7 | 101 s |
 
-A transient of the extracted comparator takes about 0.3 s, and a model load about 6 s. Searches stop early where both window edges decide alike, so the counts above are upper bounds.
+Searches stop early where both window edges decide alike, so the transient counts are upper bounds.
