@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
-* The run opens in the compare phase so that the boosted gates see one whole reset phase before the decision.
+* Each run opens in the compare phase, and the first cycle is a warm-up with the same inputs, so the decision that counts is made at speed from the state that the cycle before leaves.
 vinp inp 0 {cmi+vd/2}
 vinn inn 0 {cmi-vd/2}
 vrefp refp 0 {0.6+vr/2}
@@ -34,16 +34,16 @@ foreach level 75 -75 375 -375
   set hi = "$&tmp"
   alterparam vd = $lo
   reset
-  tran 10p 4.45n
-  meas tran dlop find v(outp) at=4.4n
-  meas tran dlon find v(outn) at=4.4n
+  tran 10p 8.45n
+  meas tran dlop find v(outp) at=8.4n
+  meas tran dlon find v(outn) at=8.4n
   let tmp = (dlop gt v(vdd)[0]/2) * (dlon lt v(vdd)[0]/2)
   set declo = "$&tmp"
   alterparam vd = $hi
   reset
-  tran 10p 4.45n
-  meas tran dhip find v(outp) at=4.4n
-  meas tran dhin find v(outn) at=4.4n
+  tran 10p 8.45n
+  meas tran dhip find v(outp) at=8.4n
+  meas tran dhin find v(outn) at=8.4n
   let tmp = (dhip gt v(vdd)[0]/2) * (dhin lt v(vdd)[0]/2)
   set dechi = "$&tmp"
 
@@ -59,9 +59,9 @@ foreach level 75 -75 375 -375
       set mid = "$&tmp"
       alterparam vd = $mid
       reset
-      tran 10p 4.45n
-      meas tran dmidp find v(outp) at=4.4n
-      meas tran dmidn find v(outn) at=4.4n
+      tran 10p 8.45n
+      meas tran dmidp find v(outp) at=8.4n
+      meas tran dmidn find v(outn) at=8.4n
       let tmp = (dmidp gt v(vdd)[0]/2) * (dmidn lt v(vdd)[0]/2)
       set decmid = "$&tmp"
       if $decmid = $dechi
@@ -82,14 +82,14 @@ foreach level 75 -75 375 -375
       set vdnow = "$&tmp"
       alterparam vd = $vdnow
       reset
-      tran 10p 4.53n
+      tran 10p 8.53n
       let tmp = v(vdd)[0]/2
       set half = "$&tmp"
-      meas tran tclk when v(clk)=$half rise=1
-      meas tran startp find v(outp) at=2.5n
-      meas tran startn find v(outn) at=2.5n
-      meas tran endp find v(outp) at=4.525n
-      meas tran endn find v(outn) at=4.525n
+      meas tran tclk when v(clk)=$half rise=2
+      meas tran startp find v(outp) at=6.5n
+      meas tran startn find v(outn) at=6.5n
+      meas tran endp find v(outp) at=8.525n
+      meas tran endn find v(outn) at=8.525n
 
       * The winner is the output high at the end of the compare phase, and its last rising crossing is taken, because the losing output can also pass half supply before the latch resolves.
       let tmp = endp gt endn
@@ -104,11 +104,11 @@ foreach level 75 -75 375 -375
         echo "tdec_ns = nan"
       else
         if $winp = 1
-          meas tran tout when v(outp)=$half rise=last from=2.5n to=4.525n
-          meas tran loserpeak max v(outn) from=2.5n to=4.525n
+          meas tran tout when v(outp)=$half rise=last from=6.5n to=8.525n
+          meas tran loserpeak max v(outn) from=6.5n to=8.525n
         else
-          meas tran tout when v(outn)=$half rise=last from=2.5n to=4.525n
-          meas tran loserpeak max v(outp) from=2.5n to=4.525n
+          meas tran tout when v(outn)=$half rise=last from=6.5n to=8.525n
+          meas tran loserpeak max v(outp) from=6.5n to=8.525n
         end
         let tmp = (tout - tclk)*1e9
         echo "tdec_ns = $&tmp"

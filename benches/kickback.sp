@@ -3,14 +3,14 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
-* The run opens in the compare phase so that the boosted gates see one whole reset phase before the decision.
+* Each run opens in the compare phase, and the first cycle is a warm-up with the same inputs, so the decision that counts is made at speed from the state that the cycle before leaves.
 vrefp refp 0 {0.6+vr/2}
 vrefn refn 0 {0.6-vr/2}
 vvcm vcm 0 0.6
 
 * HELD INPUTS
-* The switches open 0.5 ns before the 50 % point of the CLK rise (2.025 ns) and close at the 50 % point of its fall (4.525 ns).
-vhold hold 0 pulse(1 0 2.02n 10p 10p 2.49n 4n)
+* The switches open 0.5 ns before the 50 % point of the CLK rise (6.525 ns) and close at the 50 % point of its fall (8.525 ns).
+vhold hold 0 pulse(1 0 6.02n 10p 10p 2.49n 4n)
 vsrcp srcp 0 {cmi+vd/2}
 vsrcn srcn 0 {cmi-vd/2}
 sinp srcp inp hold 0 holdswitch
@@ -48,17 +48,17 @@ foreach cm 0.5 0.6 0.7
     set vdnow = "$&tmp"
     alterparam vd = $vdnow
     reset
-    tran 10p 4.53n
+    tran 10p 8.53n
 
     * deviation from the value at the start of the hold interval
-    meas tran heldp find v(inp) at=2.025n
-    meas tran heldn find v(inn) at=2.025n
+    meas tran heldp find v(inp) at=6.025n
+    meas tran heldn find v(inn) at=6.025n
     let kickp = abs(v(inp) - heldp)
     let kickn = abs(v(inn) - heldn)
     let kickd = abs(v(inp) - v(inn) - heldp + heldn)
-    meas tran peakp max kickp from=2.025n to=4.525n
-    meas tran peakn max kickn from=2.025n to=4.525n
-    meas tran peakd max kickd from=2.025n to=4.525n
+    meas tran peakp max kickp from=6.025n to=8.525n
+    meas tran peakn max kickn from=6.025n to=8.525n
+    meas tran peakd max kickd from=6.025n to=8.525n
     let tmp = peakp*1000
     if peakn gt peakp
       let tmp = peakn*1000

@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
-* The run opens in the compare phase so that the boosted gates see one whole reset phase before the decision.
+* Each run opens in the compare phase, and the first cycle is a warm-up with the same inputs, so the decision that counts is made at speed from the state that the cycle before leaves.
 vinp inp 0 {cmi+vd/2}
 vinn inn 0 {cmi-vd/2}
 vrefp refp 0 {0.6+vr/2}
@@ -28,16 +28,16 @@ foreach level 75 225 375 -75 -225 -375
   set hi = "$&tmp"
   alterparam vd = $lo
   reset
-  tran 10p 4.45n
-  meas tran dlop find v(outp) at=4.4n
-  meas tran dlon find v(outn) at=4.4n
+  tran 10p 8.45n
+  meas tran dlop find v(outp) at=8.4n
+  meas tran dlon find v(outn) at=8.4n
   let tmp = (dlop gt v(vdd)[0]/2) * (dlon lt v(vdd)[0]/2)
   set declo = "$&tmp"
   alterparam vd = $hi
   reset
-  tran 10p 4.45n
-  meas tran dhip find v(outp) at=4.4n
-  meas tran dhin find v(outn) at=4.4n
+  tran 10p 8.45n
+  meas tran dhip find v(outp) at=8.4n
+  meas tran dhin find v(outn) at=8.4n
   let tmp = (dhip gt v(vdd)[0]/2) * (dhin lt v(vdd)[0]/2)
   set dechi = "$&tmp"
   if $declo = $dechi
@@ -49,9 +49,9 @@ foreach level 75 225 375 -75 -225 -375
       set mid = "$&tmp"
       alterparam vd = $mid
       reset
-      tran 10p 4.45n
-      meas tran dmidp find v(outp) at=4.4n
-      meas tran dmidn find v(outn) at=4.4n
+      tran 10p 8.45n
+      meas tran dmidp find v(outp) at=8.4n
+      meas tran dmidn find v(outn) at=8.4n
       let tmp = (dmidp gt v(vdd)[0]/2) * (dmidn lt v(vdd)[0]/2)
       set decmid = "$&tmp"
       if $decmid = $dechi
