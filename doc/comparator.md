@@ -23,9 +23,9 @@ Each input reaches the preamplifier through a 9 um x 9 um MIM capacitor (162 fF)
 - The input switch is an nMOS with a boosted gate in parallel with a pMOS. The `VCM` switch is an nMOS with a boosted gate. Two clock boosters, each a MIM capacitor kicked by a clock phase, lift these gates to about 1.7 V at tt, because at `ss_lv_cold` an nMOS or pMOS with its gate at a rail has almost no drive at 0.6 V.
 - The gate sides reset to `VDD` rather than to a replica common mode. A replica stack fed by a pMOS source settles against that source anyway, and `VDD` leaves the tails more headroom at `ss_lv_cold` than any replica level.
 - `INP` and `REFP` share one tail, and `INN` and `REFN` the other. The drains are crossed as in figure 5a (`INP` and `REFN` on `DX`, `INN` and `REFP` on `DY`), so each pair is balanced at every threshold and a tail mismatch moves no threshold.
-- Each tail is a current source mirrored from `IBIAS` (40 uA, switched on by `CLK`) with a 5 uA keeper that stays on, so the source node stays near its operating point during reset.
-- `DX` and `DY` are precharged to `VDD` and integrate down during the compare phase.
-- The latch regenerates on an nMOS pair from outputs precharged high. The input devices, driven by `DX` and `DY`, sit in parallel with the cross-coupled pair on a tail that a delayed clock turns on.
+- Each tail is a current source mirrored from `IBIAS` (20 uA) that an integration window turns on from the rise of `CLK` until the latch clock rises. A 5 uA keeper stays on, so the source node stays near its operating point during reset.
+- `DX` and `DY` are precharged to `VDD`. They integrate down from the boost of the `VCM` switches until the latch clock rises, then hold, so the latch's input devices keep their drive.
+- The latch is a StrongARM: a tail on the delayed latch clock, an input pair on `DX` and `DY`, a cross-coupled nMOS pair on top of it, and a cross-coupled pMOS pair, with the outputs and the internal nodes precharged high. The latch clock is the `VCM` switches' kick delayed by six inverters.
 
 ## Sizing estimates
 
@@ -44,34 +44,36 @@ The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The 
 
 ## Where v0 falls short
 
-- **Sampling network.** The input switches and the gate reset switches are too weak. At the start of the hold interval the plates are still 20 to 45 mV from their inputs, and the gates are up to 60 mV above `VDD`, with different values on each gate. The sampled signal at the gates is therefore attenuated and corrupted, and the charge the plates still draw from the held 200 fF nodes is the kickback that the `kickback` bench measures (8 to 33 mV, growing with the input's distance from `VCM`). The next version needs the input switches and the gate reset under about 1.2 kOhm and 0.8 kOhm at `ss_lv_cold`, with charge cancellation on the input switches.
-- **Latch.** The latch decides before the preamplifier has developed its signal, so under mismatch its own devices decide, and most of the 40 samples lie outside the ±50 mV search window.
-- **Latch at `ss_lv_cold`.** With lvt thresholds of 0.62 to 0.74 V (L from 0.5 to 0.15 um) against a 1.14 V supply, the nMOS and pMOS of a cross-coupled latch are never on together, and the latch stalls near 0.64 V. Three latches were tried on the same front end, and each was simulated at tt and `ss_lv_cold` with 1 mV overdrive in scratch decks that are not kept:
-  1. three-device StrongARM stack on `DX`/`DY`: 1.6 ns at tt, no decision within the 2 ns compare phase at `ss_lv_cold` (the inputs starve once `DX` falls below 0.7 V);
-  2. double-tail second stage with outputs precharged low: 1.9 ns at tt, no decision at `ss_lv_cold` (outputs stall together at 0.55 V);
-  3. parallel-input nMOS latch, the v0 latch: 1.19 ns at tt, 1.85 to 1.90 ns at `ss_lv_cold` with a 21 to 34 mV band in which it does not decide.
+- **Offset.** The 40-sample offset sigma is 10 to 11 mV against 6 mV. A 10 mV step on the gate of one device, put in with a series source in a scratch deck, moves the threshold by 31 mV for a quad device, 15.5 mV for a latch input device and 2 mV for a cross-coupled latch device. The quad term is twice what the attenuation of 0.60 predicts, because the sampling network does not settle (next point), and the latch input term shows a preamplifier gain of only 0.65 at the latch clock.
+- **Sampling network.** The input switches and the gate reset switches are too weak. At the start of the hold interval the plates are still 15 to 25 mV from their inputs, and the gates sit up to 45 mV above `VDD`, with a different value on each gate, because the source nodes of the pairs recover slowly after each compare phase and couple into the floating gates. The charge that the plates still draw from the held 200 fF nodes is most of the kickback (6 to 34 mV, growing with the input's distance from `VCM`). The next version needs the input switches under about 1.2 kOhm and the gate reset under about 0.8 kOhm at `ss_lv_cold`, with charge cancellation on the input switches.
+- **Latch at the ss corners.** With lvt thresholds of 0.62 to 0.74 V (L from 0.5 to 0.15 um) against a 1.14 V supply, the nMOS and pMOS of a cross-coupled latch are never on together, and the latch stalls near mid-rail. Four latches were simulated on the same front end in scratch decks that are not kept, each with 1 mV of overdrive:
+  1. StrongARM on `DX`/`DY` with the preamplifier integrating through the whole compare phase: 1.6 ns at tt, no decision within the 2 ns compare phase at `ss_lv_cold` (the inputs starve once `DX` falls below 0.7 V);
+  2. double-tail second stage with outputs precharged low: 1.9 ns at tt, no decision at `ss_lv_cold` (the outputs stall together at 0.55 V);
+  3. parallel-input nMOS latch: 1.19 ns at tt and 1.85 to 1.90 ns at `ss_lv_cold`, but the cross-coupled pair decides before the preamplifier has a signal, so 39 of 40 samples fell outside the ±50 mV window;
+  4. StrongARM on a preamplifier that holds at the latch clock, the v0 latch: 1.47 to 1.91 ns at tt and the measurable offset above, with no decision within 2 ns at `ss_lv_cold` and `ss_lv_hot`.
 - **Clock path.** The front end needs four gate delays from `CLK` to the boosted `VCM` switch, and an FO4 inverter of lvt devices takes 160 to 250 ps at `ss_lv_cold`, so about 0.6 ns of the 1.2 ns is spent before the preamplifier sees its signal.
-- **Current.** The recharge of `DX`, `DY` and the four gate nodes and the two boosters take the average current to 158 uA at tt and 213 uA at `ff_hv_hot`.
+- **Current.** The recharge of `DX`, `DY` and the four gate nodes, the clock drivers and the two boosters take the average current to 162 uA at tt and 212 uA at `ff_hv_hot`.
 
 ## Figures on the schematic
 
-Each figure was made on commit 3ae4b11 with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`.
+Each figure was made on commit 6648efc with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`. Every testbench runs two clock cycles with the same inputs and judges the second.
 
 | Bench | Corner | Figure | Limit |
 |---|---|---|---|
-| `offset` (six levels) | tt, `ff_hv_cold`, `ff_hv_hot`, `fs_hv_hot` | -0.013 to 0.013 mV | ±5 mV |
-| `offset` | `ss_lv_hot` | 0.18 to 0.31 mV | ±5 mV |
-| `offset` | `sf_lv_cold` | 3.2 to 5.0 mV | ±5 mV |
-| `offset` | `ss_lv_cold` | 21 to 34 mV | ±5 mV |
-| `offset_mc` | tt, 40 samples | 39 of 40 samples outside the ±50 mV window at every level (nan) | sigma ≤ 6 mV |
+| `offset` (six levels) | tt | -0.50 to -0.11 mV | ±5 mV |
+| `offset` | `ff_hv_cold`, `ff_hv_hot` | -0.013 to 0.013 mV | ±5 mV |
+| `offset` | `fs_hv_hot` | -1.50 to -0.94 mV | ±5 mV |
+| `offset` | `sf_lv_cold` | -5.4 to -1.2 mV | ±5 mV |
+| `offset` | `ss_lv_cold`, `ss_lv_hot` | nan: no decision at either end of the ±200 mV window | ±5 mV |
+| `offset_mc` | tt, 40 samples | sigma 10.0, 10.0 and 11.2 mV at +75, +225 and +375 mV, 11.1 mV at -75 mV; one sample outside the window at -225 and -375 mV | sigma ≤ 6 mV |
 | `cm` | tt, `ss_lv_cold`, `sf_lv_cold` | nan: the threshold moves more than 20 mV for 100 mV of input common mode | ±3 mV |
-| `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 4.9 to 33 mV | ≤ 5 mV |
-| `delay` | tt | 1.19 to 1.20 ns | ≤ 1.2 ns |
-| `delay` | `ss_lv_cold` | 1.85 to 1.90 ns | ≤ 1.2 ns |
-| `current` | tt | 158 to 159 uA | ≤ 150 uA |
-| `current` | `ff_hv_hot` | 211 to 213 uA | ≤ 150 uA |
+| `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 6.3 to 34 mV | ≤ 5 mV |
+| `delay` | tt | 1.47 to 1.91 ns | ≤ 1.2 ns |
+| `delay` | `ss_lv_cold` | nan: no decision within the compare phase | ≤ 1.2 ns |
+| `current` | tt | 162 uA | ≤ 150 uA |
+| `current` | `ff_hv_hot` | 212 uA | ≤ 150 uA |
 
-The delay bench was checked once against a waveform dump: the crossing times of `CLK` and `OUTP` read from the dump gave 1.8866 ns, and the bench printed 1.88656 ns. The current bench was checked against a separate integration of the supply and clock currents of the same run (177.91 uA against 177.925 uA on an earlier netlist), and the kickback bench against a plot of one case (25.13 mV on both).
+The delay bench was checked once against a waveform dump of an earlier one-cycle version of the same bench: the crossing times of `CLK` and `OUTP` read from the dump gave 1.8866 ns, and the bench printed 1.88656 ns. The current bench was checked against a separate integration of the supply and clock currents of one run (177.91 uA against 177.925 uA, on an earlier netlist), and the kickback bench against a plot of one case (25.13 mV on both, also on an earlier netlist).
 
 ## Figures after extraction
 
