@@ -40,6 +40,10 @@ foreach level 75 225 375 -75 -225 -375
   meas tran dhin find v(outn) at=8.4n
   let tmp = (dhip gt v(vdd)[0]/2) * (dhin lt v(vdd)[0]/2)
   set dechi = "$&tmp"
+  * OUTP must win at the high edge; otherwise the sense is wrong and no threshold is reported
+  if $dechi = 0
+    set declo = 0
+  end
   if $declo = $dechi
     echo "vos_mv = nan"
   else

@@ -25,7 +25,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - R3
      - An inverter-pair latch at ``ss_lv_cold`` regenerates in weak inversion and takes 1.5 to 2.1 ns.
      - breaks a binding row
-     - Latch regenerating on nMOS from outputs precharged high, enabled by a delayed clock. Still open: see N1.
+     - StrongARM latch regenerating on nMOS from outputs and internal nodes precharged high, enabled by a delayed clock. Still open: see N1.
      - ``decision_delay`` row at ``ss_lv_cold`` and ``ss_lv_hot``
    * - R4
      - The sizing formula applied 2/(WL) to a pair coefficient again, so predictions were 1.41 times the Monte Carlo.
@@ -83,17 +83,22 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - Fixed by removing the stack: the gate sides reset to ``VDD``. The benches feed ``IBIAS`` from a pMOS mirror, and the pin voltage is given in ``doc/comparator.md``.
      - every bench
    * - N1
-     - With lvt thresholds of 0.62 to 0.74 V at ``ss_lv_cold``, Vtn plus Vtp exceeds the 1.14 V supply, so every cross-coupled latch tried (three-device StrongARM stack, double-tail second stage, parallel-input nMOS latch) stalls near mid-rail and resolves 1 mV in over 2 ns.
+     - With lvt thresholds of 0.62 to 0.74 V at ``ss_lv_cold``, Vtn plus Vtp exceeds the 1.14 V supply, so every cross-coupled latch tried (four, listed in ``doc/comparator.md``) stalls near mid-rail and does not resolve 1 mV within the 2 ns compare phase.
      - breaks a binding row
-     - Still open. The three attempts are recorded in ``doc/comparator.md``.
+     - Still open. The attempts are recorded in ``doc/comparator.md``.
      - ``decision_delay`` and ``offset_systematic`` at ``ss_lv_cold``
    * - N2
-     - The v0 latch decides before the preamplifier has a signal, so its own mismatch sets the decision and 40-sample offsets fall outside the ±50 mV search window.
+     - A latch whose cross-coupled pair sits beside its input devices decides before the preamplifier has a signal, so its own mismatch sets the decision and 39 of 40 samples fall outside the ±50 mV search window.
      - breaks a binding row
-     - Still open: the latch needs larger devices and an enable after a larger preamplifier drop.
+     - The latch is a StrongARM on a preamplifier that integrates for six gate delays and then holds. The offset is now measured (13 to 15 mV on the schematic), and the row stays open until the sampling network settles.
      - ``offset_mc`` rows
    * - N3
      - A pair tail switched off in reset lets the source node float 0.3 V high, which couples through the gate capacitance onto the floating gates at the start of every compare phase.
      - degrades a binding row
      - A small always-on keeper holds each source node near its operating point.
      - ``offset`` and ``current`` rows
+   * - N4
+     - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.8 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
+     - breaks every binding row after extraction
+     - Still open: the clock chain needs drivers sized for the routed load, and the four gate nodes need matched routing.
+     - every row of ``signoff run``

@@ -12,7 +12,7 @@ Version 0 does not meet its specification yet. The figures are in the last secti
 | `INP`, `INN` | input | sampled stage input, each held on 200 fF in the testbenches |
 | `REFP`, `REFN` | input | reference, from a low-impedance source |
 | `VCM` | input | 0.6 V common-mode reference |
-| `IBIAS` | input | 10 uA sunk into a diode-connected nMOS; the pin sits at 0.75 V at tt, so a source needs its headroom below `VDD - 0.75 V` |
+| `IBIAS` | input | 10 uA sunk into a diode-connected nMOS; the pin sits at 0.71 to 0.79 V over the seven corners (operating points of that device alone, scratch deck), so a source must work up to 0.8 V, which leaves a pMOS mirror 0.34 V at 1.14 V |
 | `OUTP`, `OUTN` | output | both low in reset; `OUTP` rises when `INP - INN` exceeds `REFP - REFN` |
 | `VDD`, `VSS` | supply | 1.2 V nominal, 1.14 V to 1.26 V |
 
@@ -25,7 +25,7 @@ Each input reaches the preamplifier through a 9 um x 9 um MIM capacitor (162 fF)
 - `INP` and `REFP` share one tail, and `INN` and `REFN` the other. The drains are crossed as in figure 5a (`INP` and `REFN` on `DX`, `INN` and `REFP` on `DY`), so each pair is balanced at every threshold and a tail mismatch moves no threshold.
 - Each tail is a current source mirrored from `IBIAS` (20 uA) that an integration window turns on from the rise of `CLK` until the latch clock rises. A 5 uA keeper stays on, so the source node stays near its operating point during reset.
 - `DX` and `DY` are precharged to `VDD`. They integrate down from the boost of the `VCM` switches until the latch clock rises, then hold, so the latch's input devices keep their drive.
-- The latch is a StrongARM: a tail on the delayed latch clock, an input pair on `DX` and `DY`, a cross-coupled nMOS pair on top of it, and a cross-coupled pMOS pair, with the outputs and the internal nodes precharged high. The latch clock is the `VCM` switches' kick delayed by six inverters.
+- The latch is a StrongARM: a tail on the delayed latch clock, an input pair on `DX` and `DY`, a cross-coupled nMOS pair on top of it, and a cross-coupled pMOS pair, with the outputs and the internal nodes precharged high. The latch clock is the `VCM` switches' kick delayed by six inverters of 0.84/2.0 um, sized so that the wiring of the layout moves the delay little.
 
 ## Sizing estimates
 
@@ -44,51 +44,52 @@ The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The 
 
 ## Where v0 falls short
 
-- **Offset.** The 40-sample offset sigma is 10 to 11 mV against 6 mV. A 10 mV step on the gate of one device, put in with a series source in a scratch deck, moves the threshold by 31 mV for a quad device, 15.5 mV for a latch input device and 2 mV for a cross-coupled latch device. The quad term is twice what the attenuation of 0.60 predicts, because the sampling network does not settle (next point), and the latch input term shows a preamplifier gain of only 0.65 at the latch clock.
+- **Offset.** The 40-sample offset sigma is 13 to 15 mV against 6 mV. A 10 mV step on the gate of one device, put in with a series source in a scratch deck on the sizing of commit 6648efc, moved the threshold by 31 mV for a quad device, 15.5 mV for a latch input device and 2 mV for a cross-coupled latch device. The quad term is twice what the attenuation of 0.60 predicts, because the sampling network does not settle (next point), and the latch input term shows a preamplifier gain of only 0.65 at the latch clock.
 - **Sampling network.** The input switches and the gate reset switches are too weak. At the start of the hold interval the plates are still 15 to 25 mV from their inputs, and the gates sit up to 45 mV above `VDD`, with a different value on each gate, because the source nodes of the pairs recover slowly after each compare phase and couple into the floating gates. The charge that the plates still draw from the held 200 fF nodes is most of the kickback (6 to 34 mV, growing with the input's distance from `VCM`). The next version needs the input switches under about 1.2 kOhm and the gate reset under about 0.8 kOhm at `ss_lv_cold`, with charge cancellation on the input switches.
 - **Latch at the ss corners.** With lvt thresholds of 0.62 to 0.74 V (L from 0.5 to 0.15 um) against a 1.14 V supply, the nMOS and pMOS of a cross-coupled latch are never on together, and the latch stalls near mid-rail. Four latches were simulated on the same front end in scratch decks that are not kept, each with 1 mV of overdrive:
   1. StrongARM on `DX`/`DY` with the preamplifier integrating through the whole compare phase: 1.6 ns at tt, no decision within the 2 ns compare phase at `ss_lv_cold` (the inputs starve once `DX` falls below 0.7 V);
   2. double-tail second stage with outputs precharged low: 1.9 ns at tt, no decision at `ss_lv_cold` (the outputs stall together at 0.55 V);
   3. parallel-input nMOS latch: 1.19 ns at tt and 1.85 to 1.90 ns at `ss_lv_cold`, but the cross-coupled pair decides before the preamplifier has a signal, so 39 of 40 samples fell outside the ±50 mV window;
-  4. StrongARM on a preamplifier that holds at the latch clock, the v0 latch: 1.47 to 1.91 ns at tt and the measurable offset above, with no decision within 2 ns at `ss_lv_cold` and `ss_lv_hot`.
+  4. StrongARM on a preamplifier that holds at the latch clock, the v0 latch: 1.36 to 1.41 ns at tt and the measurable offset above, with no decision within 2 ns for small inputs at `ss_lv_cold` and `ss_lv_hot`.
 - **Clock path.** The front end needs four gate delays from `CLK` to the boosted `VCM` switch, and an FO4 inverter of lvt devices takes 160 to 250 ps at `ss_lv_cold`, so about 0.6 ns of the 1.2 ns is spent before the preamplifier sees its signal.
-- **Current.** The recharge of `DX`, `DY` and the four gate nodes, the clock drivers and the two boosters take the average current to 162 uA at tt and 212 uA at `ff_hv_hot`.
+- **Current.** The recharge of `DX`, `DY` and the four gate nodes, the clock drivers and the two boosters take the average current to 167 uA at tt and 220 uA at `ff_hv_hot`.
 
 ## Figures on the schematic
 
-Each figure was made on commit 6648efc with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`. Every testbench runs two clock cycles with the same inputs and judges the second.
+Each figure was made on commit 7234d81 with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`. Every testbench runs two clock cycles with the same inputs and judges the second.
 
 | Bench | Corner | Figure | Limit |
 |---|---|---|---|
-| `offset` (six levels) | tt | -0.50 to -0.11 mV | ±5 mV |
+| `offset` (six levels) | tt | -0.13 to -0.01 mV | ±5 mV |
 | `offset` | `ff_hv_cold`, `ff_hv_hot` | -0.013 to 0.013 mV | ±5 mV |
-| `offset` | `fs_hv_hot` | -1.50 to -0.94 mV | ±5 mV |
-| `offset` | `sf_lv_cold` | -5.4 to -1.2 mV | ±5 mV |
-| `offset` | `ss_lv_cold`, `ss_lv_hot` | nan: no decision at either end of the ±200 mV window | ±5 mV |
-| `offset_mc` | tt, 40 samples | sigma 10.0, 10.0 and 11.2 mV at +75, +225 and +375 mV, 11.1 mV at -75 mV; one sample outside the window at -225 and -375 mV | sigma ≤ 6 mV |
+| `offset` | `fs_hv_hot` | -0.55 to -0.28 mV | ±5 mV |
+| `offset` | `sf_lv_cold` | -2.1 to -0.9 mV | ±5 mV |
+| `offset` | `ss_lv_cold` | nan at five levels, -182 mV at the sixth: no decision near the threshold | ±5 mV |
+| `offset` | `ss_lv_hot` | nan at one level, -191 to -62 mV at the others | ±5 mV |
+| `offset_mc` | tt, 40 samples | sigma 13.3 and 14.7 mV at +225 and +375 mV; one sample outside the window at the other four levels | sigma ≤ 6 mV |
 | `cm` | tt, `ss_lv_cold`, `sf_lv_cold` | nan: the threshold moves more than 20 mV for 100 mV of input common mode | ±3 mV |
-| `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 6.3 to 34 mV | ≤ 5 mV |
-| `delay` | tt | 1.47 to 1.91 ns | ≤ 1.2 ns |
+| `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 6.5 to 35 mV | ≤ 5 mV |
+| `delay` | tt | 1.36 to 1.41 ns | ≤ 1.2 ns |
 | `delay` | `ss_lv_cold` | nan: no decision within the compare phase | ≤ 1.2 ns |
-| `current` | tt | 162 uA | ≤ 150 uA |
-| `current` | `ff_hv_hot` | 212 uA | ≤ 150 uA |
+| `current` | tt | 167 uA | ≤ 150 uA |
+| `current` | `ff_hv_hot` | 220 uA | ≤ 150 uA |
 
 The delay bench was checked once against a waveform dump of an earlier one-cycle version of the same bench: the crossing times of `CLK` and `OUTP` read from the dump gave 1.8866 ns, and the bench printed 1.88656 ns. The current bench was checked against a separate integration of the supply and clock currents of one run (177.91 uA against 177.925 uA, on an earlier netlist), and the kickback bench against a plot of one case (25.13 mV on both, also on an earlier netlist).
 
 ## Figures after extraction
 
-The layout passes the kit's DRC (KLayout deck and Magic), LVS with device sizes, and extraction. Its bounding box with the outer ring is 35.8 um x 51.3 um, or 1835 um2 against the 1500 um2 row. The groups and their rings alone take 1330 um2, so the floorplan cannot reach the row without fewer groups or smaller capacitors.
+The layout passes the kit's DRC (KLayout deck and Magic), LVS with device sizes, and extraction. Its bounding box with the outer ring is 1923 um2 against the 1500 um2 row. The groups and their rings alone take about 1330 um2, so the floorplan cannot reach the row without fewer groups or smaller capacitors.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 94d3cc4, which runs `signoff run signoff/comparator.toml` on the extracted netlist.
+The figures below come from `bash .ci/run` on a clean clone of commit 7234d81, which runs `signoff run signoff/comparator.toml` on the extracted netlist.
 
 | Row | Figure | Limit |
 |---|---|---|
 | `offset_sigma_*` | no value: in 40 of 40 samples both ends of the ±50 mV window decide alike | ≤ 6 mV |
 | `offset_systematic` | no value at any corner | ±5 mV |
 | `decision_delay` | no value at `ss_lv_cold` and `ss_lv_hot` | ≤ 1.2 ns |
-| `kickback` | 6.0 to 50.5 mV, worst at `ff_hv_hot` | ≤ 5 mV |
-| `supply_current` | 190 to 283 uA, worst at `fs_hv_hot` | ≤ 150 uA |
+| `kickback` | 2.6 to 101 mV, worst at `ff_hv_hot` | ≤ 5 mV |
+| `supply_current` | 252 to 376 uA, worst at `fs_hv_hot` | ≤ 150 uA |
 | `cm_offset_shift` | no value at any corner | ±3 mV |
-| `area` | 1835 um2 | ≤ 1500 um2 |
+| `area` | 1923 um2 | ≤ 1500 um2 |
 
-The extracted latch sees unequal wiring capacitance on its two outputs (459.8 fF of wiring in all), and because v0's latch decides before the preamplifier has a signal, that imbalance alone sets the decision. The narrowed input device (`tests/faults/narrow_input_device.patch`) builds, extracts and simulates, but it cannot be caught while `offset_systematic` fails without it.
+A waveform of the extracted netlist at tt (the `offset` deck of that run, with 200 mV of overdrive) shows why nothing decides: the latch clock rises 1.7 ns after `CLK` instead of the 0.8 ns of the schematic, so the second cycle's decision comes after the testbench reads it and the first one spills into the reset phase. The extracted wiring adds 614 fF in all, 20 to 40 fF on each net of the latch clock chain and of the clock logic, and the gate nodes carry 28 to 36 fF each, which also leaves the four attenuations unequal by about 2.5 %. The narrowed input device (`tests/faults/narrow_input_device.patch`) builds, extracts and simulates, but it cannot be caught while `offset_systematic` fails without it.
