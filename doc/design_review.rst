@@ -98,7 +98,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - A small always-on keeper holds each source node near its operating point.
      - ``offset`` and ``current`` rows
    * - N4
-     - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.8 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
+     - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.67 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
      - breaks every binding row after extraction
      - Still open: the clock chain needs drivers sized for the routed load, and the four gate nodes need matched routing.
      - every row of ``signoff run``

@@ -56,17 +56,17 @@ The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The 
 
 ## Figures on the schematic
 
-Each figure was made on commit 7234d81 with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`. Every testbench runs two clock cycles with the same inputs and judges the second.
+Each figure was made on commit 780799d with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`. Every testbench runs two clock cycles with the same inputs and judges the second. Commit 7234d81 and the ones before it had `OUTP` and `OUTN` swapped behind the StrongARM latch, which the threshold searches did not notice, so the searches now report no threshold unless `OUTP` wins at the high edge.
 
 | Bench | Corner | Figure | Limit |
 |---|---|---|---|
-| `offset` (six levels) | tt | -0.13 to -0.01 mV | ±5 mV |
+| `offset` (six levels) | tt | 0.01 to 0.13 mV | ±5 mV |
 | `offset` | `ff_hv_cold`, `ff_hv_hot` | -0.013 to 0.013 mV | ±5 mV |
-| `offset` | `fs_hv_hot` | -0.55 to -0.28 mV | ±5 mV |
-| `offset` | `sf_lv_cold` | -2.1 to -0.9 mV | ±5 mV |
-| `offset` | `ss_lv_cold` | nan at five levels, -182 mV at the sixth: no decision near the threshold | ±5 mV |
-| `offset` | `ss_lv_hot` | nan at one level, -191 to -62 mV at the others | ±5 mV |
-| `offset_mc` | tt, 40 samples | sigma 13.3 and 14.7 mV at +225 and +375 mV; one sample outside the window at the other four levels | sigma ≤ 6 mV |
+| `offset` | `fs_hv_hot` | 0.28 to 0.55 mV | ±5 mV |
+| `offset` | `sf_lv_cold` | 0.9 to 2.1 mV | ±5 mV |
+| `offset` | `ss_lv_cold` | nan at five levels, 182 mV at the sixth: no decision near the threshold | ±5 mV |
+| `offset` | `ss_lv_hot` | nan at one level, 62 to 191 mV at the others | ±5 mV |
+| `offset_mc` | tt, 40 samples | sigma 13.4 and 14.7 mV at +225 and +375 mV; one sample outside the window at the other four levels | sigma ≤ 6 mV |
 | `cm` | tt, `ss_lv_cold`, `sf_lv_cold` | nan: the threshold moves more than 20 mV for 100 mV of input common mode | ±3 mV |
 | `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 6.5 to 35 mV | ≤ 5 mV |
 | `delay` | tt | 1.36 to 1.41 ns | ≤ 1.2 ns |
@@ -80,16 +80,16 @@ The delay bench was checked once against a waveform dump of an earlier one-cycle
 
 The layout passes the kit's DRC (KLayout deck and Magic), LVS with device sizes, and extraction. Its bounding box with the outer ring is 1923 um2 against the 1500 um2 row. The groups and their rings alone take about 1330 um2, so the floorplan cannot reach the row without fewer groups or smaller capacitors.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 7234d81, which runs `signoff run signoff/comparator.toml` on the extracted netlist.
+The figures below come from `bash .ci/run` on a clean clone of commit 780799d, which runs `signoff run signoff/comparator.toml` on the extracted netlist.
 
 | Row | Figure | Limit |
 |---|---|---|
 | `offset_sigma_*` | no value: in 40 of 40 samples both ends of the ±50 mV window decide alike | ≤ 6 mV |
 | `offset_systematic` | no value at any corner | ±5 mV |
 | `decision_delay` | no value at `ss_lv_cold` and `ss_lv_hot` | ≤ 1.2 ns |
-| `kickback` | 2.6 to 101 mV, worst at `ff_hv_hot` | ≤ 5 mV |
-| `supply_current` | 252 to 376 uA, worst at `fs_hv_hot` | ≤ 150 uA |
+| `kickback` | 2.7 to 99.7 mV, worst at `ff_hv_hot` | ≤ 5 mV |
+| `supply_current` | 236 to 359 uA, worst at `fs_hv_hot` | ≤ 150 uA |
 | `cm_offset_shift` | no value at any corner | ±3 mV |
 | `area` | 1923 um2 | ≤ 1500 um2 |
 
-A waveform of the extracted netlist at tt (the `offset` deck of that run, with 200 mV of overdrive) shows why nothing decides: the latch clock rises 1.7 ns after `CLK` instead of the 0.8 ns of the schematic, so the second cycle's decision comes after the testbench reads it and the first one spills into the reset phase. The extracted wiring adds 614 fF in all, 20 to 40 fF on each net of the latch clock chain and of the clock logic, and the gate nodes carry 28 to 36 fF each, which also leaves the four attenuations unequal by about 2.5 %. The narrowed input device (`tests/faults/narrow_input_device.patch`) builds, extracts and simulates, but it cannot be caught while `offset_systematic` fails without it.
+A waveform of the extracted netlist of commit 7234d81 at tt (its `offset` deck, with 200 mV of overdrive) shows why nothing decides: the latch clock rises 1.7 ns after `CLK` instead of the 0.67 ns of the schematic, so the second cycle's decision comes after the testbench reads it and the first one spills into the reset phase. The extracted wiring adds 593 fF in all, 20 to 40 fF on each net of the latch clock chain and of the clock logic, and the gate nodes carry 28 to 36 fF each, which also leaves the four attenuations unequal by about 2.5 %. The narrowed input device (`tests/faults/narrow_input_device.patch`) builds, extracts and simulates, but it cannot be caught while `offset_systematic` fails without it.
