@@ -100,5 +100,5 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - N4
      - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.67 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
      - breaks every binding row after extraction
-     - Still open: the clock chain needs drivers sized for the routed load, and the four gate nodes need matched routing.
+     - Still open. A chain of 2.0/5.0 um inverters, tried on a scratch build, still gave no threshold after extraction at tt, so the routed wiring of the latch and gate nodes needs to be looked at as well, and the four gate nodes need matched routing.
      - every row of ``signoff run``
