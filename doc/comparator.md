@@ -37,10 +37,13 @@ Each input reaches the preamplifier through a 9 um x 9 um MIM capacitor (162 fF)
 | Input-referred offset sigma from the quad | 4.7 mV | 2.8 mV / a, with a = 0.60 |
 | Coupling capacitance | 162 fF | 2 fF/um2 x 81 um2 |
 | Gate capacitance of a quad device | about 100 fF | 2/3 x 8.5 fF/um2 x 16 um2, plus overlap |
-| Channel charge of an input switch | about 0.13 fC each | nMOS 0.42 um x 0.15 um at 0.25 V overdrive, pMOS about the same with opposite sign |
+| Channel charge of an input switch | 0.5 fC (nMOS), 0.9 fC (pMOS), of opposite sign | nMOS 1.0 um x 0.15 um at 0.4 V overdrive, pMOS 2.0 um x 0.35 um at 0.15 V, at a 0.6 V input |
+| Delay at `ss_lv_cold` | 1.25 ns | 0.6 ns from `CLK` to the boosted `VCM` switch (four gate delays of 0.16 to 0.25 ns at FO4), 0.4 ns of integration, 0.2 ns of regeneration from a 1 mV start, 0.05 ns of output inverter |
+| Average current at tt | about 130 uA | f C dV of `DX` and `DY` (2 x 45 fF x 1.2 V), of the four gate nodes after the source kick (4 x 260 fF x 0.1 V) and of the clock logic and boosters (about 200 fC), plus 20 uA standing in `IBIAS` and the keepers |
+| Area | about 1330 um2 before routing space | blocks with their rings as placed by the layout generator on an earlier v0 sizing: capacitor array 465 um2, quad 231 um2, tails 211 um2, the rest 423 um2 |
 | Redundancy budget | 75 mV | 1.2 V full scale / 16 |
 
-The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The latch term was meant to be small behind the preamplifier gain `(gm/ID) a dV / 2`, which is about 2.5 at a 0.4 V drop. The injected charge of the input switches gives well under 1 mV on 200 fF.
+The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The latch term was meant to be small behind the preamplifier gain `(gm/ID) a dV / 2`, which is about 2.5 at a 0.4 V drop. Half the difference of the two switch charges is about 0.2 fC, or 1 mV on 200 fF. The delay estimate already misses the 1.2 ns row at `ss_lv_cold` before any wiring, and the area estimate leaves 170 um2 for routing under the 1500 um2 row, which the generated floorplan does not reach.
 
 ## Where v0 falls short
 
