@@ -15,10 +15,24 @@ class KitError(NiasetError):
     """The kit cannot be found on this machine."""
 
 
+SIZE_TOLERANCE = 1e-6  # um, for comparing a size with a listed bin
+
+
 @dataclass(frozen=True)
 class FetLimits:
     min_w: float  # um, per finger
     min_l: float  # um
+    body: str  # "pwell", "nwell" or "substrate"
+    bins: tuple[tuple[float, float], ...] = ()  # (w, l) in um; empty for any size
+
+    def on_bin(self, w: float, l: float) -> bool:  # noqa: E741
+        """True if the kit has a model at this size."""
+        if not self.bins:
+            return True
+        return any(
+            abs(w - bin_w) <= SIZE_TOLERANCE and abs(l - bin_l) <= SIZE_TOLERANCE
+            for bin_w, bin_l in self.bins
+        )
 
 
 @dataclass(frozen=True)
@@ -27,12 +41,27 @@ class CapLimits:
     min_l: float  # um
 
 
+# The native device is characterised only at these sizes (libs.ref
+# sky130_fd_pr__nfet_03v3_nvt.pm3.spice). The list is ordered by l, then w,
+# as the error message shows it.
+NATIVE_BINS: tuple[tuple[float, float], ...] = (
+    (0.42, 0.5), (0.7, 0.5), (1.0, 0.5), (4.0, 0.5), (10.0, 0.5),
+    (0.42, 0.6), (0.7, 0.6), (1.0, 0.6),
+    (0.42, 0.8),
+)
+
 FETS: dict[str, FetLimits] = {
-    "nfet_01v8": FetLimits(min_w=0.42, min_l=0.15),
-    "pfet_01v8": FetLimits(min_w=0.42, min_l=0.15),
-    "nfet_01v8_lvt": FetLimits(min_w=0.42, min_l=0.15),
-    "pfet_01v8_lvt": FetLimits(min_w=0.42, min_l=0.35),
+    "nfet_01v8": FetLimits(min_w=0.42, min_l=0.15, body="pwell"),
+    "pfet_01v8": FetLimits(min_w=0.42, min_l=0.15, body="nwell"),
+    "nfet_01v8_lvt": FetLimits(min_w=0.42, min_l=0.15, body="pwell"),
+    "pfet_01v8_lvt": FetLimits(min_w=0.42, min_l=0.35, body="nwell"),
+    "nfet_03v3_nvt": FetLimits(min_w=0.42, min_l=0.5, body="substrate", bins=NATIVE_BINS),
 }
+
+# RAILS
+SUBSTRATE_NET = "VSS"
+NWELL_NET = "VDD"
+WELL_KINDS = ("pwell", "nwell")
 
 CAPS: dict[str, CapLimits] = {
     "cap_mim_m3_1": CapLimits(min_w=2.0, min_l=2.0),

@@ -9,9 +9,11 @@ from pathlib import Path
 from niaset import NiasetError, kit
 
 TOP_KEYS = ("cell", "kit", "ports", "devices", "capacitors")
+TOP_OPTIONAL = ("wells",)
 DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "fingers", "group")
 CAP_KEYS = ("name", "model", "top", "bottom", "w", "l", "group")
 CAP_OPTIONAL = ("fingers",)
+WELL_KEYS = ("name", "kind", "net")
 
 # Names that can stand in a SPICE line: no spaces, no '=' or parentheses.
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -65,6 +67,13 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Well:
+    name: str
+    kind: str  # "pwell" (isolated, in deep n-well) or "nwell"
+    net: str
+
+
+@dataclass(frozen=True)
 class Sizing:
     path: Path
     cell: str
@@ -72,6 +81,7 @@ class Sizing:
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
     capacitors: tuple[Capacitor, ...]
+    wells: tuple[Well, ...] = ()
 
     @property
     def kit_root(self) -> Path:
@@ -154,6 +164,10 @@ class _Checker:
         return value
 
 
+def format_bins(bins: tuple[tuple[float, float], ...]) -> str:
+    return ", ".join(f"{format_number(w)}/{format_number(l_)}" for w, l_ in bins)
+
+
 def format_number(value: float) -> str:
     """A number without trailing zeros: 2.0 -> '2', 0.150 -> '0.15'."""
     value = float(value)
@@ -179,7 +193,7 @@ def load_sizing(path: str | Path) -> Sizing:
     except json.JSONDecodeError as exc:
         raise c.fail(None, f"not valid JSON: {exc.msg} at line {exc.lineno} column {exc.colno}") from None
 
-    top = c.keys(data, "top level", TOP_KEYS)
+    top = c.keys(data, "top level", TOP_KEYS, TOP_OPTIONAL)
 
     cell = c.name(top["cell"], None, "cell")
     kit_name = top["kit"]
@@ -240,6 +254,12 @@ def load_sizing(path: str | Path) -> Sizing:
         d, g, s, b = (c.net(obj[t], where, t) for t in ("d", "g", "s", "b"))
         w = c.size(obj["w"], where, model, "w", limits.min_w)
         l_ = c.size(obj["l"], where, model, "l", limits.min_l)
+        if not limits.on_bin(w, l_):
+            raise c.fail(
+                where,
+                f"{model} exists only at W/L (um) {format_bins(limits.bins)}; "
+                f"got {format_number(w)}/{format_number(l_)}",
+            )
         fingers = c.fingers(obj["fingers"], where, model)
         group = c.name(obj["group"], where, "group")
         devices.append(Device(name, model, d, g, s, b, w, l_, fingers, group))
@@ -272,7 +292,13 @@ def load_sizing(path: str | Path) -> Sizing:
     if not devices and not caps:
         raise c.fail(None, "no devices and no capacitors")
 
-    sizing = Sizing(path, cell, kit_name, tuple(ports), tuple(devices), tuple(caps))
+    wells = _wells(c, top, claim)
+    _check_bodies(c, devices, wells)
+
+    sizing = Sizing(
+        path, cell, kit_name, tuple(ports), tuple(devices), tuple(caps),
+        tuple(wells),
+    )
 
     # The port list must name exactly nets of this block: a port that no
     # terminal uses would be a dangling pin of the subcircuit.
@@ -286,3 +312,73 @@ def load_sizing(path: str | Path) -> Sizing:
             "(ports must be nets of this block)",
         )
     return sizing
+
+
+def _wells(c: _Checker, top: dict, claim) -> list[Well]:
+    if "wells" not in top:
+        return []
+    if not isinstance(top["wells"], list):
+        raise c.fail(None, f"wells must be a list, got {_fmt(top['wells'])}")
+
+    wells: list[Well] = []
+    for i, raw in enumerate(top["wells"]):
+        where = f"wells[{i}]"
+        if isinstance(raw, dict) and isinstance(raw.get("name"), str) and raw["name"]:
+            where = raw["name"]
+        obj = c.keys(raw, where, WELL_KEYS)
+        name = c.name(obj["name"], where, "name")
+        claim(name, where, f"wells[{i}]")
+        kind = obj["kind"]
+        if kind not in kit.WELL_KINDS:
+            raise c.fail(
+                where,
+                f"unknown well kind {_fmt(kind)} (allowed: {', '.join(kit.WELL_KINDS)})",
+            )
+        net = c.net(obj["net"], where, f"of {name}")
+        wells.append(Well(name, kind, net))
+    return wells
+
+
+def _check_bodies(c: _Checker, devices: list[Device], wells: list[Well]) -> None:
+    a_well = {"pwell": "a pwell", "nwell": "an nwell"}
+    well_nets: dict[str, dict[str, str]] = {kind: {} for kind in kit.WELL_KINDS}
+    for well in wells:
+        well_nets[well.kind].setdefault(well.net.upper(), well.net)
+
+    # BODY OF EACH DEVICE
+    for dev in devices:
+        body = kit.FETS[dev.model].body
+        key = dev.b.upper()
+        if body == "substrate":
+            if key != kit.SUBSTRATE_NET:
+                raise c.fail(
+                    dev.name,
+                    f"{dev.model} needs b on {kit.SUBSTRATE_NET}, got {_fmt(dev.b)} "
+                    "(a native device sits on the substrate, never in an isolated well)",
+                )
+            continue
+        rail = kit.SUBSTRATE_NET if body == "pwell" else kit.NWELL_NET
+        allowed = well_nets[body]
+        if key == rail or key in allowed:
+            continue
+        listed = f"{body} nets: {', '.join(allowed.values())}" if allowed else f"no {body} in wells"
+        other = "nwell" if body == "pwell" else "pwell"
+        hint = f", the net of {a_well[other]}" if key in well_nets[other] else ""
+        raise c.fail(
+            dev.name,
+            f"{dev.model} needs b on {rail} or on the net of {a_well[body]} ({listed}), "
+            f"got {_fmt(dev.b)}{hint}",
+        )
+
+    # EMPTY WELLS
+    for well in wells:
+        held = [
+            dev for dev in devices
+            if kit.FETS[dev.model].body == well.kind and dev.b.upper() == well.net.upper()
+        ]
+        if not held:
+            fet = "nfet" if well.kind == "pwell" else "pfet"
+            raise c.fail(
+                well.name,
+                f"{well.kind} on net {well.net} holds no device (no {fet} has b on {well.net})",
+            )
