@@ -41,9 +41,8 @@ class CapLimits:
     min_l: float  # um
 
 
-# The native device is characterised only at these sizes (libs.ref
-# sky130_fd_pr__nfet_03v3_nvt.pm3.spice). The list is ordered by l, then w,
-# as the error message shows it.
+# The kit's corner files for the native device list these nine bins and no
+# others. Ordered by l, then w, as the error message shows them.
 NATIVE_BINS: tuple[tuple[float, float], ...] = (
     (0.42, 0.5), (0.7, 0.5), (1.0, 0.5), (4.0, 0.5), (10.0, 0.5),
     (0.42, 0.6), (0.7, 0.6), (1.0, 0.6),

@@ -234,14 +234,19 @@ def load_sizing(path: str | Path) -> Sizing:
             )
         names[key] = (name, slot)
 
-    devices: list[Device] = []
-    for i, raw in enumerate(top["devices"]):
-        where = f"devices[{i}]"
+    def entry(raw: object, slot: str, required: tuple[str, ...],
+              optional: tuple[str, ...] = ()) -> tuple[dict, str, str]:
+        where = slot
         if isinstance(raw, dict) and isinstance(raw.get("name"), str) and raw["name"]:
             where = raw["name"]
-        obj = c.keys(raw, where, DEVICE_KEYS)
+        obj = c.keys(raw, where, required, optional)
         name = c.name(obj["name"], where, "name")
-        claim(name, where, f"devices[{i}]")
+        claim(name, where, slot)
+        return obj, name, where
+
+    devices: list[Device] = []
+    for i, raw in enumerate(top["devices"]):
+        obj, name, where = entry(raw, f"devices[{i}]", DEVICE_KEYS)
         model = obj["model"]
         if model not in kit.FETS:
             if model in kit.CAPS:
@@ -266,12 +271,7 @@ def load_sizing(path: str | Path) -> Sizing:
 
     caps: list[Capacitor] = []
     for i, raw in enumerate(top["capacitors"]):
-        where = f"capacitors[{i}]"
-        if isinstance(raw, dict) and isinstance(raw.get("name"), str) and raw["name"]:
-            where = raw["name"]
-        obj = c.keys(raw, where, CAP_KEYS, CAP_OPTIONAL)
-        name = c.name(obj["name"], where, "name")
-        claim(name, where, f"capacitors[{i}]")
+        obj, name, where = entry(raw, f"capacitors[{i}]", CAP_KEYS, CAP_OPTIONAL)
         model = obj["model"]
         if model not in kit.CAPS:
             if model in kit.FETS:
@@ -292,7 +292,7 @@ def load_sizing(path: str | Path) -> Sizing:
     if not devices and not caps:
         raise c.fail(None, "no devices and no capacitors")
 
-    wells = _wells(c, top, claim)
+    wells = _wells(c, top, entry)
     _check_bodies(c, devices, wells)
 
     sizing = Sizing(
@@ -314,7 +314,7 @@ def load_sizing(path: str | Path) -> Sizing:
     return sizing
 
 
-def _wells(c: _Checker, top: dict, claim) -> list[Well]:
+def _wells(c: _Checker, top: dict, entry) -> list[Well]:
     if "wells" not in top:
         return []
     if not isinstance(top["wells"], list):
@@ -322,12 +322,7 @@ def _wells(c: _Checker, top: dict, claim) -> list[Well]:
 
     wells: list[Well] = []
     for i, raw in enumerate(top["wells"]):
-        where = f"wells[{i}]"
-        if isinstance(raw, dict) and isinstance(raw.get("name"), str) and raw["name"]:
-            where = raw["name"]
-        obj = c.keys(raw, where, WELL_KEYS)
-        name = c.name(obj["name"], where, "name")
-        claim(name, where, f"wells[{i}]")
+        obj, name, where = entry(raw, f"wells[{i}]", WELL_KEYS)
         kind = obj["kind"]
         if kind not in kit.WELL_KINDS:
             raise c.fail(

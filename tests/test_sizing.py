@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, DRAFT, files_under, run_cli
-from niaset import cli, kit, netlist
+from niaset import cli, kit
 from niaset.sizing import Sizing, SizingError, Well, load_sizing
 
 COMMANDS = ("netlist", "layout")
