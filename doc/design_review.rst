@@ -1,7 +1,7 @@
 Design review of the comparator plan
 ====================================
 
-Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N3 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Where the covering test belongs to a later part, the row says so.
+Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, are the runs that cover V1 to V5. Where the covering test belongs to a later part, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,59 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - breaks every binding row after extraction
      - Still open. A chain of 2.0/5.0 um inverters, tried on a scratch build, still gave no threshold after extraction at tt, so the routed wiring of the latch and gate nodes needs to be looked at as well, and the four gate nodes need matched routing.
      - every row of ``signoff run``
+   * - V1
+     - ``cm`` at the ±375 mV levels with the input at 0.5 or 0.7 V. With gate sampling each pair carries a 100 mV imbalance at threshold, and pairs 375 mV apart with different source voltages and body effect do not cancel it (+84/-65 mV at tt in the reviewer's probe).
+     - blocks the design
+     - Front end B is chosen: the ``INP``/``INN`` plates and the ``REFP``/``REFN`` plates are shorted after sampling, so neither common mode reaches the quad. Front end A with each pair in its own isolated p-well still moved the threshold by 11 mV at ±75 mV and by more than 20 mV at ±375 mV (tt), and by 30 to 64 mV at ±75 mV before its gates were anchored. B leaves 0.9 mV at ±75 mV and 3.1 mV at ±375 mV at tt, but up to 11 mV (``ss_lv_cold``) and 18 mV (``ff_hv_hot``) at ±375 mV, from the shorts' channel charge (see S4). Still open.
+     - ``cm`` case of the study at tt, ``ss_lv_cold`` and ``ff_hv_hot``; the ``cm_offset_shift`` row in the next issue
+   * - V2
+     - A switch with its body on the held input couples the 0.66 to 0.73 V lift onto that input through its G-side junction (4.4 to 5.4 mV on 200 fF).
+     - breaks a binding row
+     - B has no lift. Its plates move by at most half the input difference, only after the input switches have opened, and its switches keep their bodies on the rails. With the hold starting after the switches open, B's kickback stays within 0.11 to 1.02 mV. The binding hold, which starts 0.5 ns before the ``CLK`` rise, still gives 3.1 to 24 mV, from tracking (S5).
+     - ``kickback_inputs`` case of the study at ``ss_lv_cold``, ``ff_hv_cold`` and ``fs_hv_hot``
+   * - V3
+     - After the lift the higher pair's source sits near 0.8 V, so ``DX``/``DY`` stop above the cut level and the hold devices never release (226 uA static at ``ff_hv_hot``).
+     - breaks a binding row
+     - The hold devices are ``nfet_01v8``, whose threshold lies 0.12 to 0.25 V above that of the ``nfet_01v8_lvt`` cut devices, so they release where ``DX``/``DY`` stop. In B the gates sit near ``VDD`` at every level, so the pairs' sources do not follow the level. The current is still 193 uA (tt) and 293 uA (``ff_hv_hot``), and its split by part is in ``doc/front_end_study.md``. Still open.
+     - ``current`` case at tt and ``ff_hv_hot``; ``offset`` at all seven corners for the sign
+   * - V4
+     - One model load takes about 25 s, so the plan's CI estimate came to about 66 minutes on 2 cores.
+     - breaks CI
+     - ``doc/runtime.md`` is measured on two cores (``taskset -c 0,1``) on the landing of this study.
+     - ``doc/runtime.md``
+   * - V5
+     - The lift forms the quad's channels while ``DX``/``DY`` float, so ``DX`` rises to 1.74 V at ``ff_hv_cold``.
+     - degrades
+     - In B the plate transfer comes while the precharge still holds ``DX`` and ``DY``, and an equaliser ties them together until ``PCH`` rises. ``DX`` peaks at 1.34 V at ``ff_hv_cold``. The booster node ``GS`` of the input switches peaks at 1.93 V, above the 1.8 V rating across ``MBNS`` and across the input nMOS from gate to body. Still open.
+     - ``stress`` case of the study at ``ff_hv_cold`` (``niaset.device_voltage``)
+   * - S1
+     - The two cut devices of a tail stacked in opposite order in the two tails load ``DX`` and ``DY`` differently once the pairs sit at different levels, so the threshold moved in proportion to the level (-17.7, -51.5 and -92.9 mV at +75, +225 and +375 mV, tt).
+     - breaks a binding row
+     - Each tail has two cut branches with opposite stacking, so ``DX`` and ``DY`` load every tail alike. The threshold error fell to 0.012 mV at every level.
+     - ``offset`` case at all seven corners
+   * - S2
+     - A second stage enabled one inverter after ``CLK`` starts to regenerate on the transient before the plates have shared, and decided with the wrong sign for small inputs at ``ss_lv_cold`` and ``ss_lv_hot``.
+     - breaks a binding row
+     - ``LEN`` falls three inverters after ``CLK``, and the equaliser holds ``DX`` equal to ``DY`` until ``PCH`` rises.
+     - ``offset`` and ``delay`` cases
+   * - S3
+     - Foot switches under the natives and holds, opened by each side's own buffer, let both outputs rise at ``ff_hv_hot`` (11.7 mV of apparent offset).
+     - breaks a binding row
+     - Removed. The natives' off-state current after the decision is left in the current budget.
+     - ``offset`` case at ``ff_hv_hot``
+   * - S4
+     - The shorts' channel charge depends on the pair's common mode, so the input gates and the reference gates end a few mV apart, and pairs at different levels do not cancel that.
+     - breaks a binding row
+     - Shorts reduced from 10/0.5 to 4/0.5. Still open at ±225 and ±375 mV (V1).
+     - ``cm`` case
+   * - S5
+     - The ``INP`` plate at 0.89 V is 96 mV below its input when the hold starts at ``ss_lv_cold``, because the boosted nMOS has almost no overdrive there and the 1/0.35 pMOS is slow, so the plate draws charge from the held node (24 mV).
+     - breaks a binding row
+     - Still open. A 4/0.35 pMOS gave 15 mV. The switch needs a low resistance at 0.89 V without more channel charge.
+     - ``kickback_inputs`` case at ``ss_lv_cold``
+   * - S6
+     - The second stage decides before the preamplifier has gained much, so the hold devices and the cross-coupled pMOS set most of the offset (18 to 20 mV sigma in 20 samples), and plate sampling divides every core offset by a (about 0.57).
+     - breaks a binding row
+     - Still open. Four times the hold area and twice the pMOS area gave 8.2 to 9.2 mV but 1.37 to 1.97 ns of delay at the ss corners.
+     - ``offset_mc`` case, 20 samples, seed 11
+
