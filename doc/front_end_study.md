@@ -81,15 +81,15 @@ Front end B is chosen.
 
 ## Attempts on B
 
-Each attempt below was run on a scratch copy of the netlist, not committed, with the same benches (`signoff sim` on the probe configuration, `--schematic`) or a direct ngspice deck at one point. They are listed with what changed against the one before.
+Each attempt below was run on a scratch copy of the netlist, which is not kept, with the same benches (`signoff sim` on the probe configuration, `--schematic`) or a direct ngspice deck at one point. They are listed with what changed against the one before.
 
 | Attempt | Change | Figures | Run |
 |---|---|---|---|
-| B0 | first build: boosted `nfet_01v8_lvt` shorts, resets on `CLKD`, `PCH` four inverters after `CLK`, cut devices 4/0.5 x2 stacked the same way in both tails | the output sense was inverted, because plate sampling inverts the signal at the gates | `signoff sim ... delay --corner tt,ss_lv_cold` |
-| B1 | holds swapped for the inversion, cut devices stacked in opposite order in the two tails | thresholds moved in proportion to the level: -17.7, -51.5 and -92.9 mV at +75, +225 and +375 mV (tt) | `signoff sim ... offset --corner tt` |
+| B0 | first build: boosted `nfet_01v8_lvt` shorts, resets on `CLKD`, `PCH` four inverters after `CLK`, cut devices 2/0.15 x2 stacked the same way in both tails, `nfet_01v8_lvt` holds | the output sense was inverted, because plate sampling inverts the signal at the gates; once swapped, the decision took 1.66 to 1.89 ns, and the searches converged where it reached the end of the compare phase | `signoff sim ... delay --corner tt,ss_lv_cold,ss_lv_hot` |
+| B1 | holds swapped for the inversion and made `nfet_01v8`, cut devices 4/0.5 x2 stacked in opposite order in the two tails, native shorts 10/0.5, second stage resized on the latch-alone deck below | thresholds moved in proportion to the level: -17.7, -51.5 and -92.9 mV at +75, +225 and +375 mV (tt) | `signoff sim ... offset --corner tt` |
 | B2 | cut devices removed (diagnosis only) | 0.18 mV at every level | same |
 | B3 | cut devices 1/0.15 | -0.28, -0.77 and -1.26 mV | same |
-| B4 | two cut branches per tail with opposite stacking | 0.012 mV at every level (tt); 9 to 11 mV at the hot corners, because `LEN` one inverter after `CLK` let the latch pre-decide on the transient before the shorts | `signoff sim ... offset` at seven corners |
+| B4 | two cut branches per tail with opposite stacking | 0.012 mV at every level (tt); 6 to 11 mV at the three hot corners, because `LEN` one inverter after `CLK` let the latch pre-decide on the transient before the shorts | `signoff sim ... offset` at seven corners |
 | B5 | `LEN` three inverters after `CLK`, foot switches under the natives and holds, opened by each side's own buffer | correct sign at every corner, but 11.7 mV at `ff_hv_hot`: the foot switches let both outputs rise | same |
 | B6 | foot switches removed | within 0.5 mV at every corner; 184 uA (tt) and 286 uA (`ff_hv_hot`) | `offset`, `current` |
 | B7 | current trims (buffer input inverter 1/0.42, second-stage tail halved, larger first inverters) | common-mode shift -7.4 and +12.7 mV at ±75 mV (tt), beyond ±20 mV at ±375 mV and at `ss_lv_cold` | `signoff sim ... cm --corner tt,ss_lv_cold,ff_hv_hot` |
@@ -104,11 +104,11 @@ Each attempt below was run on a scratch copy of the netlist, not committed, with
 
 B8 opens the gate resets with `CLK` itself, so the gates are sampled while the plates still sit on their inputs, and the input switches open two inverters later. It gave a smaller common-mode shift before the equaliser and a slightly larger one after it, and it sends the resets' turn-off charge through the plates to the held input. It was not carried further.
 
-A latch alone, driven by ideal `DX`/`DY` ramps, was used to size the second stage (a scratch deck, 2 mV between `DX` and `DY` at the end of a 0.25 ns ramp). Wider natives were slower at `ss_lv_hot` (1.15 ns with 4/0.5 against 0.89 ns with 0.7/0.6, from the ramp's start), weaker natives slower at `ss_lv_cold` (0.87 ns with 0.42/0.8), a cross-coupled `nfet_01v8_lvt` pair beside the natives did not help, and delaying `LEN` by 0.05 ns cost 0.05 to 0.08 ns.
+A latch alone, driven by ideal `DX`/`DY` ramps, was used to size the second stage (a scratch deck that is not kept, 2 mV between `DX` and `DY` at the end of a 0.25 ns ramp). Wider natives were slower at `ss_lv_hot` (1.15 ns with 4/0.5 against 0.89 ns with 0.7/0.6, from the ramp's start), weaker natives slower at `ss_lv_cold` (0.87 ns with 0.42/0.8), a cross-coupled `nfet_01v8_lvt` pair beside the natives did not help, and delaying `LEN` by 0.05 ns cost 0.05 to 0.08 ns.
 
 ## Attempts on A
 
-The A attempts were built from the same core, with the quad's bodies moved to the pair sources and the tail switches moved to `LIFT`. The a- and b-series were built by an earlier clock chain and are given by their figures only. The direct decks (`dly.py`, `thr.py`, `kick.py`) use one thread and the testbenches' sources, and the testbench runs used `signoff sim` on a probe configuration.
+The A attempts were built from the same core, with the quad's bodies moved to the pair sources and the tail switches moved to `LIFT`. The a- and b-series were built by an earlier clock chain and are given by their figures only. The direct decks (`dly.py`, `thr.py`, `kick.py`, `tl.py`, `maxv.py`) are scratch scripts that are not kept. They use one thread and the testbenches' sources, and the testbench runs used `signoff sim` on a probe configuration.
 
 | Attempt | Change | Figures | Run |
 |---|---|---|---|
@@ -125,7 +125,7 @@ The A attempts were built from the same core, with the quad's bodies moved to th
 | g14 | g13 with a 12 um pull-down on `LIFT` and a larger `LIFTB` inverter (this is `designs/front_end_a.json`) | the table above | `make -f studies/front_end/Makefile cases-a` |
 | A15 | g14 with B's `DX`/`DY` equaliser, a second-stage tail of 8 fingers and first buffer inverters of 1/0.42 | common-mode shift 6.0 and 2.7 mV at ±75 mV, 16.0 and 14.3 mV at ±225 mV, 18.8 mV and beyond ±20 mV at ±375 mV (tt); 312 to 319 uA (tt) and 418 to 425 uA (`ff_hv_hot`) | `signoff sim ... cm --corner tt`, `current --corner tt,ff_hv_hot` on a scratch copy |
 
-## What the schematic issue takes over
+## Open for the version 1 schematic
 
 - The core's offset, delay and current, which decide the offset-sigma, delay and current rows for B.
 - The shorts' charge at ±375 mV, the input switches' tracking at 0.89 V and the booster's peak at `ff_hv_cold`.
