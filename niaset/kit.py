@@ -25,14 +25,19 @@ class FetLimits:
     body: str  # "pwell", "nwell" or "substrate"
     bins: tuple[tuple[float, float], ...] = ()  # (w, l) in um; empty for any size
 
+    def bin_of(self, w: float, l: float) -> tuple[float, float] | None:  # noqa: E741
+        """The listed size that (w, l) stands for, (w, l) itself where any size goes, else None."""
+        if not self.bins:
+            return (w, l)
+        return next(
+            ((bin_w, bin_l) for bin_w, bin_l in self.bins
+             if abs(w - bin_w) <= SIZE_TOLERANCE and abs(l - bin_l) <= SIZE_TOLERANCE),
+            None,
+        )
+
     def on_bin(self, w: float, l: float) -> bool:  # noqa: E741
         """True if the kit has a model at this size."""
-        if not self.bins:
-            return True
-        return any(
-            abs(w - bin_w) <= SIZE_TOLERANCE and abs(l - bin_l) <= SIZE_TOLERANCE
-            for bin_w, bin_l in self.bins
-        )
+        return self.bin_of(w, l) is not None
 
 
 @dataclass(frozen=True)

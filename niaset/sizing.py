@@ -259,12 +259,15 @@ def load_sizing(path: str | Path) -> Sizing:
         d, g, s, b = (c.net(obj[t], where, t) for t in ("d", "g", "s", "b"))
         w = c.size(obj["w"], where, model, "w", limits.min_w)
         l_ = c.size(obj["l"], where, model, "l", limits.min_l)
-        if not limits.on_bin(w, l_):
+        size = limits.bin_of(w, l_)
+        if size is None:
             raise c.fail(
                 where,
                 f"{model} exists only at W/L (um) {format_bins(limits.bins)}; "
                 f"got {format_number(w)}/{format_number(l_)}",
             )
+        # A size within the tolerance of a bin is written as the bin, so the netlist names the kit's size.
+        w, l_ = size
         fingers = c.fingers(obj["fingers"], where, model)
         group = c.name(obj["group"], where, "group")
         devices.append(Device(name, model, d, g, s, b, w, l_, fingers, group))

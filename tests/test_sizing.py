@@ -324,7 +324,8 @@ def test_native_bins_compare_with_a_tolerance(tmp_path):
     # 0.1 * 7 is 0.7000000000000001, which is not 0.7 as a float
     assert kit.FETS["nfet_03v3_nvt"].on_bin(0.1 * 7, 0.3 * 2)
     assert not kit.FETS["nfet_03v3_nvt"].on_bin(0.7 + 2e-6, 0.6)
-    load_sizing(_write(tmp_path, _edit(_add_native(0.4200004, 0.5))))
+    native = load_sizing(_write(tmp_path, _edit(_add_native(0.4200004, 0.5)))).devices[-1]
+    assert (native.w, native.l) == (0.42, 0.5)
 
 
 def test_other_fets_have_no_bins():
