@@ -117,6 +117,15 @@ foreach level 75 -75 375 -375
         let tmp = (tout - tclk)*1e9
         echo "tdec_ns = $&tmp"
       end
+
+      * DX/DY common mode where the cut has stopped the tails, and its fall over the last 0.5 ns of the compare phase
+      let cmdxdy = (v(xdut.dx) + v(xdut.dy))/2
+      meas tran cmcut find cmdxdy at=8.4n
+      meas tran cmlate find cmdxdy at=7.9n
+      let tmp = cmcut
+      echo "vcm_cut_v = $&tmp"
+      let tmp = (cmlate - cmcut)*1000
+      echo "vcm_cut_fall_mv = $&tmp"
     end
   end
 end

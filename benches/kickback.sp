@@ -1,5 +1,5 @@
 * comparator kickback onto held 200 fF inputs
-.param vd=0 vr=0.075 cmi=0.6
+.param vd=0 vr=0.075 cmi=0.6 thold=6.025e-9
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pulse({vdd} 0 0.5n 50p 50p 1.95n 4n)
@@ -9,8 +9,8 @@ vrefn refn 0 {0.6-vr/2}
 vvcm vcm 0 0.6
 
 * HELD INPUTS
-* The switches open 0.5 ns before the 50 % point of the CLK rise (6.525 ns) and close at the 50 % point of its fall (8.525 ns).
-vhold hold 0 pulse(1 0 6.02n 10p 10p 2.49n 4n)
+* The switches open at thold and close at the 50 % point of the CLK fall (8.525 ns). The binding figure holds from 0.5 ns before the 50 % point of the CLK rise (6.025 ns), the early figure from 0.3 ns after it (6.825 ns).
+vhold hold 0 pulse(1 0 {thold-5e-12} 10p 10p {8.515e-9-thold} 4n)
 vsrcp srcp 0 {cmi+vd/2}
 vsrcn srcn 0 {cmi-vd/2}
 sinp srcp inp hold 0 holdswitch
@@ -47,25 +47,34 @@ foreach cm 0.5 0.6 0.7
     let tmp = $case/1000
     set vdnow = "$&tmp"
     alterparam vd = $vdnow
-    reset
-    tran 10p 8.53n
 
-    * deviation from the value at the start of the hold interval
-    meas tran heldp find v(inp) at=6.025n
-    meas tran heldn find v(inn) at=6.025n
-    let kickp = abs(v(inp) - heldp)
-    let kickn = abs(v(inn) - heldn)
-    let kickd = abs(v(inp) - v(inn) - heldp + heldn)
-    meas tran peakp max kickp from=6.025n to=8.525n
-    meas tran peakn max kickn from=6.025n to=8.525n
-    meas tran peakd max kickd from=6.025n to=8.525n
-    let tmp = peakp*1000
-    if peakn gt peakp
-      let tmp = peakn*1000
+    * hold from 0.5 ns before the CLK rise, then from 0.3 ns after it
+    foreach start 6.025e-9 6.825e-9
+      alterparam thold = $start
+      reset
+      tran 10p 8.53n
+
+      * deviation from the value at the start of the hold interval
+      meas tran heldp find v(inp) at=$start
+      meas tran heldn find v(inn) at=$start
+      let kickp = abs(v(inp) - heldp)
+      let kickn = abs(v(inn) - heldn)
+      let kickd = abs(v(inp) - v(inn) - heldp + heldn)
+      meas tran peakp max kickp from=$start to=8.525n
+      meas tran peakn max kickn from=$start to=8.525n
+      meas tran peakd max kickd from=$start to=8.525n
+      let tmp = peakp*1000
+      if peakn gt peakp
+        let tmp = peakn*1000
+      end
+      if $start = 6.025e-9
+        echo "vkick_mv = $&tmp"
+        let tmp = peakd*1000
+        echo "vkick_diff_mv = $&tmp"
+      else
+        echo "vkick_early_mv = $&tmp"
+      end
     end
-    echo "vkick_mv = $&tmp"
-    let tmp = peakd*1000
-    echo "vkick_diff_mv = $&tmp"
   end
 end
 .endc

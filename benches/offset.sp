@@ -18,6 +18,7 @@ coutp outp 0 20f
 coutn outn 0 20f
 .control
 set num_threads=1
+* The search reads only which output is high, so a 50 ps step is enough. Against 10 ps it moved the thresholds of version 1 by 0.32 mV at most, at half the run time.
 foreach level 75 225 375 -75 -225 -375
   let tmp = $level/1000
   set vrnow = "$&tmp"
@@ -28,14 +29,14 @@ foreach level 75 225 375 -75 -225 -375
   set hi = "$&tmp"
   alterparam vd = $lo
   reset
-  tran 10p 8.45n
+  tran 50p 8.45n
   meas tran dlop find v(outp) at=8.4n
   meas tran dlon find v(outn) at=8.4n
   let tmp = (dlop gt v(vdd)[0]/2) * (dlon lt v(vdd)[0]/2)
   set declo = "$&tmp"
   alterparam vd = $hi
   reset
-  tran 10p 8.45n
+  tran 50p 8.45n
   meas tran dhip find v(outp) at=8.4n
   meas tran dhin find v(outn) at=8.4n
   let tmp = (dhip gt v(vdd)[0]/2) * (dhin lt v(vdd)[0]/2)
@@ -53,7 +54,7 @@ foreach level 75 225 375 -75 -225 -375
       set mid = "$&tmp"
       alterparam vd = $mid
       reset
-      tran 10p 8.45n
+      tran 50p 8.45n
       meas tran dmidp find v(outp) at=8.4n
       meas tran dmidn find v(outn) at=8.4n
       let tmp = (dmidp gt v(vdd)[0]/2) * (dmidn lt v(vdd)[0]/2)

@@ -12,8 +12,9 @@ CASES = ROOT / "tests" / "cases"
 SIGNOFF = shutil.which("signoff")
 
 
-def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False) -> list[str]:
-    """Run one threshold search on a behavioural comparator and return its printed offsets."""
+def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
+               slope: float = 0.0, kicks: tuple[float, float] = (0.0, 0.0)) -> str:
+    """Run one bench on a behavioural comparator and return its run log."""
     if SIGNOFF is None:
         pytest.fail("signoff is not on the path")
     project = tmp_path / "project"
@@ -29,7 +30,7 @@ def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False)
     win, lose = ("OUTN", "OUTP") if swapped else ("OUTP", "OUTN")
     template = (CASES / "bench_comparator.spice").read_text()
     (project / "cells" / "comparator.spice").write_text(
-        template.format(offset=offset, win=win, lose=lose))
+        template.format(offset=offset, slope=slope, win=win, lose=lose, kickp=kicks[0], kickn=kicks[1]))
 
     command = [SIGNOFF, "sim", "signoff/comparator.toml", bench, "--corner", "tt", "--schematic",
                "--out", str(tmp_path / "out")]
@@ -38,35 +39,120 @@ def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False)
     subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
     logs = sorted((tmp_path / "out" / "spec" / bench).glob("*/run.log"))
     assert logs, f"no run of {bench} was made"
-    values = re.findall(r"^vos_\w*mv = (\S+)$", logs[0].read_text(), re.M)
-    assert len(values) == 6, logs[0].read_text()[-2000:]
+    return logs[0].read_text()
+
+
+def _values(log: str, name: str, count: int) -> list[str]:
+    values = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    assert len(values) == count, log[-2000:]
     return values
+
+
+def _offsets(tmp_path: Path, bench: str, offset: float, swapped: bool = False) -> list[str]:
+    return _values(_run_bench(tmp_path, bench, offset, swapped), r"vos_\w*mv", 6)
 
 
 # OFFSET SEARCH (±200 MV)
 @pytest.mark.parametrize("offset_mv", [3.0, -3.0, 195.0, -195.0])
 def test_offset_finds_the_threshold(tmp_path, offset_mv):
-    values = _run_bench(tmp_path, "offset", offset_mv / 1000)
+    values = _offsets(tmp_path, "offset", offset_mv / 1000)
     for value in values:
         assert float(value) == pytest.approx(offset_mv, abs=0.05)
 
 
 @pytest.mark.parametrize("offset_mv", [205.0, -205.0])
 def test_offset_outside_the_window_is_nan(tmp_path, offset_mv):
-    assert _run_bench(tmp_path, "offset", offset_mv / 1000) == ["nan"] * 6
+    assert _offsets(tmp_path, "offset", offset_mv / 1000) == ["nan"] * 6
 
 
 def test_offset_with_swapped_outputs_is_nan(tmp_path):
-    assert _run_bench(tmp_path, "offset", 0.003, swapped=True) == ["nan"] * 6
+    assert _offsets(tmp_path, "offset", 0.003, swapped=True) == ["nan"] * 6
 
 
 # MONTE CARLO SEARCH (±50 MV)
 @pytest.mark.parametrize("offset_mv", [45.0, -45.0])
 def test_offset_mc_finds_the_threshold(tmp_path, offset_mv):
-    for value in _run_bench(tmp_path, "offset_mc", offset_mv / 1000):
+    for value in _offsets(tmp_path, "offset_mc", offset_mv / 1000):
         assert float(value) == pytest.approx(offset_mv, abs=0.2)
 
 
 @pytest.mark.parametrize("offset_mv, swapped", [(55.0, False), (-55.0, False), (3.0, True)])
 def test_offset_mc_without_a_flip_in_the_window_is_nan(tmp_path, offset_mv, swapped):
-    assert _run_bench(tmp_path, "offset_mc", offset_mv / 1000, swapped) == ["nan"] * 6
+    assert _offsets(tmp_path, "offset_mc", offset_mv / 1000, swapped) == ["nan"] * 6
+
+
+# COMMON-MODE SEARCH (±200 MV AT 0.6 V, ±20 MV AT 0.5 AND 0.7 V)
+@pytest.mark.parametrize("slope", [0.05, -0.05])
+def test_cm_finds_a_shift_of_either_sign(tmp_path, slope):
+    shifts = [float(v) for v in _values(_run_bench(tmp_path, "cm", 0.003, slope=slope), "dvos_cm_mv", 12)]
+    # 0.5 V then 0.7 V at each level
+    for low, high in zip(shifts[0::2], shifts[1::2]):
+        assert low == pytest.approx(-slope * 100, abs=0.2)
+        assert high == pytest.approx(slope * 100, abs=0.2)
+
+
+@pytest.mark.parametrize("slope, found", [(0.19, True), (-0.19, True), (0.21, False), (-0.21, False)])
+def test_cm_narrow_window_edges(tmp_path, slope, found):
+    shifts = _values(_run_bench(tmp_path, "cm", 0.0, slope=slope), "dvos_cm_mv", 12)
+    if found:
+        assert all(abs(abs(float(v)) - 19.0) < 0.2 for v in shifts), shifts
+    else:
+        assert shifts == ["nan"] * 12
+
+
+@pytest.mark.parametrize("offset_mv, found", [(195.0, True), (-195.0, True), (205.0, False), (-205.0, False)])
+def test_cm_wide_window_edges(tmp_path, offset_mv, found):
+    shifts = _values(_run_bench(tmp_path, "cm", offset_mv / 1000, slope=0.02), "dvos_cm_mv", 12)
+    if found:
+        assert all(abs(abs(float(v)) - 2.0) < 0.2 for v in shifts), shifts
+    else:
+        assert shifts == ["nan"] * 12
+
+
+def test_cm_with_swapped_outputs_is_nan(tmp_path):
+    assert _values(_run_bench(tmp_path, "cm", 0.003, swapped=True, slope=0.05), "dvos_cm_mv", 12) == ["nan"] * 12
+
+
+# DELAY (THRESHOLD SEARCH, THEN 1 MV EITHER SIDE)
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0])
+def test_delay_finds_the_threshold_and_the_delay(tmp_path, offset_mv):
+    log = _run_bench(tmp_path, "delay", offset_mv / 1000)
+    thresholds = [float(v) for v in _values(log, "threshold_mv", 4)]
+    assert thresholds == pytest.approx([75 + offset_mv, -75 + offset_mv, 375 + offset_mv, -375 + offset_mv], abs=0.05)
+    # 25 kOhm into 20 fF: ln 2 x 0.5 ns
+    for value in _values(log, "tdec_ns", 8):
+        assert float(value) == pytest.approx(0.347, abs=0.02)
+
+
+def test_delay_reports_the_dx_dy_common_mode(tmp_path):
+    log = _run_bench(tmp_path, "delay", 0.003)
+    for value in _values(log, "vcm_cut_v", 8):
+        assert float(value) == pytest.approx(0.632, abs=0.002)
+    for value in _values(log, "vcm_cut_fall_mv", 8):
+        assert float(value) == pytest.approx(10.0, abs=0.2)
+
+
+@pytest.mark.parametrize("offset_mv, found", [(195.0, True), (-195.0, True), (205.0, False), (-205.0, False)])
+def test_delay_window_edges(tmp_path, offset_mv, found):
+    values = _values(_run_bench(tmp_path, "delay", offset_mv / 1000), "tdec_ns", 8)
+    if found:
+        assert all(float(v) == pytest.approx(0.347, abs=0.02) for v in values), values
+    else:
+        assert values == ["nan"] * 8
+
+
+def test_delay_with_swapped_outputs_is_nan(tmp_path):
+    assert _values(_run_bench(tmp_path, "delay", 0.003, swapped=True), "tdec_ns", 8) == ["nan"] * 8
+
+
+# KICKBACK (LARGER OF THE TWO HELD INPUTS)
+@pytest.mark.parametrize("kicks", [(0.8e-6, 1.2e-6), (1.2e-6, 0.8e-6)])
+def test_kickback_takes_the_larger_input(tmp_path, kicks):
+    log = _run_bench(tmp_path, "kickback", 0.0, kicks=kicks)
+    # two 0.5 ns pulses of 1.2 uA on 200 fF: 3 mV each, the first before the early hold starts
+    for value in _values(log, "vkick_mv", 45):
+        assert float(value) == pytest.approx(6.0, abs=0.1)
+    for value in _values(log, "vkick_early_mv", 45):
+        assert float(value) == pytest.approx(3.0, abs=0.1)
+    for value in _values(log, "vkick_diff_mv", 45):
+        assert float(value) == pytest.approx(2.0, abs=0.1)
