@@ -14,8 +14,12 @@ from niaset.sizing import Sizing, SizingError, load_sizing
 PROG = "niaset"
 
 
-def default_sizing(cell: str) -> str:
-    return f"designs/{cell}_v0.json"
+# The layout generator draws version 0 until version 1 is drawn.
+DEFAULT_VERSION = {"netlist": 1, "layout": 0}
+
+
+def default_sizing(cell: str, command: str) -> str:
+    return f"designs/{cell}_v{DEFAULT_VERSION[command]}.json"
 
 
 def default_netlist(cell: str) -> str:
@@ -42,7 +46,7 @@ def build_parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("netlist", help="write the cell as one ngspice subcircuit")
     p.add_argument("cell", help="cell name, e.g. comparator")
-    p.add_argument("--sizing", help="sizing file (default designs/CELL_v0.json)")
+    p.add_argument("--sizing", help="sizing file (default designs/CELL_v1.json)")
     p.add_argument("--out", help="netlist to write (default cells/CELL.spice)")
     p.set_defaults(func=cmd_netlist)
 
@@ -55,7 +59,7 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def _load(args: argparse.Namespace) -> tuple[Sizing, str]:
-    source = args.sizing if args.sizing is not None else default_sizing(args.cell)
+    source = args.sizing if args.sizing is not None else default_sizing(args.cell, args.command)
     sizing = load_sizing(source)
     if sizing.cell != args.cell:
         raise SizingError(

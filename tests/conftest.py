@@ -12,6 +12,7 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DRAFT = REPO / "designs" / "comparator_v0.json"
+VERSION1 = REPO / "designs" / "comparator_v1.json"
 
 
 @dataclass
@@ -49,7 +50,7 @@ def cli():
 
 @dataclass
 class StubLayout:
-    """Stands in for niaset.layout (written by another helper)."""
+    """Stands in for niaset.layout, so that the layout command's checks run without Magic."""
 
     calls: list = field(default_factory=list)
 
