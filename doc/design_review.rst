@@ -1,7 +1,7 @@
 Design review of the comparator plan
 ====================================
 
-Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, are the runs that cover V1 to V5. Where the covering test belongs to a later part, the row says so.
+Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, covered V1 to V5 for the choice, and ``signoff run`` on the version 1 schematic covers them now. Where the covering test belongs to a later part, the row says so. Version 1 figures are those of ``doc/comparator.md``.
 
 .. list-table::
    :header-rows: 1
@@ -15,17 +15,17 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - R1
      - Pairs on a shared tail at a 0.6 V gate common mode are fully steered at ±375 mV, and at ``ss_lv_cold`` the tail has no headroom.
      - blocks the design
-     - Inputs reach the pairs through coupling capacitors whose outer plates move from the inputs to ``VCM``. The gate sides are reset to ``VDD`` rather than to a replica ``VCMI``, because a replica stack fed by two current sources in series settles against the upper source anyway (see C4).
-     - ``offset`` at ±375 mV, ``cm`` at ``ss_lv_cold`` and ``sf_lv_cold``, ``kickback`` at 0.5 and 0.7 V, on the schematic (``doc/comparator.md``) and after extraction in ``signoff run``
+     - Inputs reach the pairs through coupling capacitors. In version 1 the outer plates of each pair are shorted at compare, so neither common mode reaches the quad in the first order, and the gate sides reset to ``GR`` (about 1 V) rather than to a replica ``VCMI`` (see C4). Version 1 decides with the right sense at ±375 mV at every corner. The common-mode row is still open (V1).
+     - ``offset`` at ±375 mV and ``cm`` at all seven corners, on the schematic in ``signoff run``; after extraction in the layout issue
    * - R2
      - A preamplifier whose gates sit on the 200 fF node kicks it by 31 to 93 mV.
      - breaks a binding row
-     - The sampled node only touches the plate switches. The v0 switches are sized for settling, and the row is still open (see ``signoff/pending``).
-     - ``kickback`` row in ``signoff run``
+     - The sampled node only touches the plate switches. In version 1 the kickback with the hold from 0.3 ns after the ``CLK`` rise is 1.7 mV at most, but the binding hold from 0.5 ns before the rise gives 2.4 to 35.6 mV, from plates that are still settling (S5). Still open.
+     - ``kickback`` row in ``signoff run`` (``vkick_mv``, with ``vkick_early_mv`` printed beside it)
    * - R3
      - An inverter-pair latch at ``ss_lv_cold`` regenerates in weak inversion and takes 1.5 to 2.1 ns.
      - breaks a binding row
-     - StrongARM latch regenerating on nMOS from outputs and internal nodes precharged high, enabled by a delayed clock. Still open: see N1.
+     - Version 1 regenerates on native nMOS, whose threshold is near 0 V at ``ss_lv_cold``, in a double-tail second stage released by the preamplifier (N1). It decides in 1.16 to 1.18 ns at ``ss_lv_cold`` but takes 1.44 to 1.48 ns at ``ss_lv_hot``, where the hold devices release slowly. Still open.
      - ``decision_delay`` row at ``ss_lv_cold`` and ``ss_lv_hot``
    * - R4
      - The sizing formula applied 2/(WL) to a pair coefficient again, so predictions were 1.41 times the Monte Carlo.
@@ -75,8 +75,8 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - C3
      - Plate switches at 0.6 V have almost no drive at ``ss_lv_cold``.
      - breaks a binding row
-     - The ``VCM`` switches and the nMOS of the input switches are driven from two clock boosters, counted in current and area. The transfer sits in the delay path, and the delay row is still open (N1).
-     - ``delay``, ``kickback`` and ``current`` rows
+     - Version 1 has no ``VCM`` switch: native shorts, which need no booster, join the plates. The input switches are transmission gates with a boosted nMOS, and a clamp keeps the booster within the 1.8 V rating (1.784 V at ``ff_hv_cold``). The 0.89 V plate still settles slowly at ``ss_lv_cold`` (S5), and the delay, kickback and current rows are open.
+     - ``delay``, ``kickback`` and ``current`` rows; ``device_voltage`` row of ``signoff/comparator.toml`` (printed)
    * - C4
      - A ``VCMI`` stack leaves under 0.1 V for its current source at ``ss_lv_cold``, and an ideal ``IBIAS`` hides it.
      - breaks a binding row
@@ -85,28 +85,28 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - N1
      - With lvt thresholds of 0.62 to 0.74 V at ``ss_lv_cold``, Vtn plus Vtp exceeds the 1.14 V supply, so every cross-coupled latch tried (four, listed in ``doc/comparator.md``) stalls near mid-rail and does not resolve 1 mV within the 2 ns compare phase.
      - breaks a binding row
-     - Still open. The attempts are recorded in ``doc/comparator.md``.
+     - Fixed in version 1: the latch regenerates on native ``nfet_03v3_nvt`` devices, and it decides with the right sense at every level and corner (systematic offset within 0.16 mV). The delay row is open for the reason given under R3.
      - ``decision_delay`` and ``offset_systematic`` at ``ss_lv_cold``
    * - N2
      - A latch whose cross-coupled pair sits beside its input devices decides before the preamplifier has a signal, so its own mismatch sets the decision and 39 of 40 samples fall outside the ±50 mV search window.
      - breaks a binding row
-     - The latch is a StrongARM on a preamplifier that integrates for six gate delays and then holds. The offset is now measured (13 to 15 mV on the schematic), and the row stays open until the sampling network settles.
+     - In version 1 the second stage is released by the preamplifier itself, through hold devices gated by ``DX`` and ``DY``, so it cannot decide before the preamplifier has a signal. Every sample falls inside the ±50 mV window, and the sigma is 8.2 to 9.4 mV in 40 samples, set by the cross-coupled pMOS and the hold devices (S6). Still open.
      - ``offset_mc`` rows
    * - N3
      - A pair tail switched off in reset lets the source node float 0.3 V high, which couples through the gate capacitance onto the floating gates at the start of every compare phase.
      - degrades a binding row
-     - A small always-on keeper holds each source node near its operating point.
+     - In version 1 a keeper 0.42/1 on ``CLKB`` holds each source node at ``VCM`` while ``CLK`` is low, and draws nothing in compare.
      - ``offset`` and ``current`` rows
    * - N4
      - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.67 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
      - breaks every binding row after extraction
-     - Still open. A chain of 2.0/5.0 um inverters, tried on a scratch build, still gave no threshold after extraction at tt, so the routed wiring of the latch and gate nodes needs to be looked at as well, and the four gate nodes need matched routing.
-     - every row of ``signoff run``
+     - Version 1 has no latch clock chain: the hold devices' release is the latch's enable, so ``CLKB`` is the only internal clock net that the decision waits on. Version 1 is not drawn yet, and the four gate nodes still need matched routing. Open until the layout issue.
+     - every row of ``signoff run`` after extraction, in the layout issue
    * - V1
      - ``cm`` at the ±375 mV levels with the input at 0.5 or 0.7 V. With gate sampling each pair carries a 100 mV imbalance at threshold, and pairs 375 mV apart with different source voltages and body effect do not cancel it (+84/-65 mV at tt in the reviewer's probe).
      - blocks the design
-     - Front end B is chosen: the ``INP``/``INN`` plates and the ``REFP``/``REFN`` plates are shorted after sampling, so neither common mode reaches the quad. Front end A with each pair in its own isolated p-well still moved the threshold by 11 mV at ±75 mV and by more than 20 mV at ±375 mV (tt), and by 30 to 64 mV at ±75 mV before its gates were anchored. B leaves 0.9 mV at ±75 mV and 3.1 mV at ±375 mV at tt, but up to 11 mV (``ss_lv_cold``) and 18 mV (``ff_hv_hot``) at ±375 mV, from the shorts' channel charge (see S4). Still open.
-     - ``cm`` case of the study at tt, ``ss_lv_cold`` and ``ff_hv_hot``; the ``cm_offset_shift`` row in the next issue
+     - Front end B is chosen: the ``INP``/``INN`` plates and the ``REFP``/``REFN`` plates are shorted after sampling, so neither common mode reaches the quad. Front end A with each pair in its own isolated p-well still moved the threshold by 11 mV at ±75 mV and by more than 20 mV at ±375 mV (tt), and by 30 to 64 mV at ±75 mV before its gates were anchored. B leaves 0.9 mV at ±75 mV and 3.1 mV at ±375 mV at tt, but up to 11 mV (``ss_lv_cold``) and 18 mV (``ff_hv_hot``) at ±375 mV, from the shorts' channel charge (see S4). Version 1, with faster tails and a wider quad, moves by up to 18.8 mV and leaves the ±20 mV window at ±225 and ±375 mV at four corners. The causes (plate settling at the top of the input range, and the shorts racing the gate resets) and the attempts are in ``doc/comparator.md``. Still open.
+     - ``cm_offset_shift`` row in ``signoff run``, all seven corners
    * - V2
      - A switch with its body on the held input couples the 0.66 to 0.73 V lift onto that input through its G-side junction (4.4 to 5.4 mV on 200 fF).
      - breaks a binding row
@@ -115,18 +115,18 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - V3
      - After the lift the higher pair's source sits near 0.8 V, so ``DX``/``DY`` stop above the cut level and the hold devices never release (226 uA static at ``ff_hv_hot``).
      - breaks a binding row
-     - The hold devices are ``nfet_01v8``, whose threshold lies 0.12 to 0.25 V above that of the ``nfet_01v8_lvt`` cut devices, so they release where ``DX``/``DY`` stop. In B the gates sit near ``VDD`` at every level, so the pairs' sources do not follow the level. The current is still 193 uA (tt) and 293 uA (``ff_hv_hot``), and its split by part is in ``doc/front_end_study.md``. Still open.
-     - ``current`` case at tt and ``ff_hv_hot``; ``offset`` at all seven corners for the sign
+     - The hold devices are ``nfet_01v8``, whose threshold lies 0.12 to 0.25 V above that of the ``nfet_01v8_lvt`` cut devices, so they release where ``DX``/``DY`` stop. In B the gates sit near ``VDD`` at every level, so the pairs' sources do not follow the level. The ``delay`` testbench prints where the cut stops ``DX`` and ``DY`` (0.54 to 0.64 V at the ss corners), and version 1 decides at every level and corner. The current is 207 to 210 uA at tt and 311 to 313 uA at ``ff_hv_hot``, and the budget by part is in ``doc/comparator.md``. Still open.
+     - ``current`` and ``offset`` rows at all seven corners, ``vcm_cut_v`` of the ``delay`` testbench
    * - V4
      - One model load takes about 25 s, so the plan's CI estimate came to about 66 minutes on 2 cores.
      - breaks CI
-     - ``doc/runtime.md`` is measured on two cores (``taskset -c 0,1``) on the landing of this study.
+     - ``doc/runtime.md`` counts transients and model loads. The searches of ``offset``, ``offset_mc`` and ``cm`` use a 50 ps step, which halves their run time and moves a threshold by 0.32 mV at most.
      - ``doc/runtime.md``
    * - V5
      - The lift forms the quad's channels while ``DX``/``DY`` float, so ``DX`` rises to 1.74 V at ``ff_hv_cold``.
      - degrades
-     - In B the plate transfer comes while the precharge still holds ``DX`` and ``DY``, and an equaliser ties them together until ``PCH`` rises. ``DX`` peaks at 1.34 V at ``ff_hv_cold``. The booster node ``GS`` of the input switches peaks at 1.93 V, above the 1.8 V rating across ``MBNS`` and across the input nMOS from gate to body. Still open.
-     - ``stress`` case of the study at ``ff_hv_cold`` (``niaset.device_voltage``)
+     - In B the plate transfer comes while the precharge still holds ``DX`` and ``DY``, and an equaliser ties them together until ``PCH`` rises. In version 1 ``DX`` and ``DY`` peak at 1.258 V at ``ff_hv_cold``. A pMOS clamp on the booster node ``GS`` brings the highest voltage across a 1.8 V device from 1.93 V to 1.784 V.
+     - ``device_voltage`` row of ``signoff/comparator.toml`` (``benches/stress.sp`` with ``niaset.device_voltage``), printed but not gating until version 1 is drawn
    * - S1
      - The two cut devices of a tail stacked in opposite order in the two tails load ``DX`` and ``DY`` differently once the pairs sit at different levels, so the threshold moved in proportion to the level (-17.7, -51.5 and -92.9 mV at +75, +225 and +375 mV, tt).
      - breaks a binding row
@@ -155,6 +155,6 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - S6
      - The second stage decides before the preamplifier has gained much, so the hold devices and the cross-coupled pMOS set most of the offset (18 to 20 mV sigma in 20 samples), and plate sampling divides every core offset by a (about 0.57).
      - breaks a binding row
-     - Still open. Four times the hold area and twice the pMOS area gave 8.2 to 9.2 mV but 1.37 to 1.97 ns of delay at the ss corners.
-     - ``offset_mc`` case, 20 samples, seed 11
+     - Version 1 resets the gates to ``GR`` (about 1 V), which raises a to about 0.63 and the preamplifier gain, widens the quad to 10/0.5 x4 and the hold devices to 8/0.15: 8.2 to 9.4 mV in 40 samples, against 13.2 to 14.5 mV for the study's front end B. The cross-coupled pMOS now set most of it. Still open (attempts in ``doc/comparator.md``).
+     - ``offset_mc`` rows in ``signoff run``
 

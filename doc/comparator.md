@@ -1,8 +1,8 @@
-# Sub-ADC comparator, v0
+# Sub-ADC comparator
 
-The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: two nMOS pairs, one for the input and one for the reference, a clocked preamplifier that keeps the latch's kickback off the sampled node, and a latch enabled by a delayed clock. The sizes of version 0 are set directly in `designs/comparator_v0.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from that file.
+The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 0 does not meet its specification yet. The figures are in the last section, the open rows stand in `signoff/pending`, and the causes are given below so that the next version can be sized against them.
+Version 1 is signed off on its schematic only, because it is not drawn yet. It decides with the right sense at every level and corner and meets the systematic-offset row, but it misses every other binding row on the schematic. The figures are below, the open items stand in `signoff/pending`, and every attempt made on the rows is recorded with its figures.
 
 ## Ports
 
@@ -11,88 +11,167 @@ Version 0 does not meet its specification yet. The figures are in the last secti
 | `CLK` | input | low: sample and reset; high: compare (250 MHz, 50 % duty) |
 | `INP`, `INN` | input | sampled stage input, each held on 200 fF in the testbenches |
 | `REFP`, `REFN` | input | reference, from a low-impedance source |
-| `VCM` | input | 0.6 V common-mode reference |
-| `IBIAS` | input | 10 uA sunk into a diode-connected nMOS; the pin sits at 0.71 to 0.79 V over the seven corners (operating points of that device alone, scratch deck), so a source must work up to 0.8 V, which leaves a pMOS mirror 0.34 V at 1.14 V |
+| `VCM` | input | 0.6 V, feeds the tail keepers while `CLK` is low |
+| `IBIAS` | input | 10 uA sunk into a diode-connected nMOS 1/1; every testbench feeds it from a pMOS mirror |
 | `OUTP`, `OUTN` | output | both low in reset; `OUTP` rises when `INP - INN` exceeds `REFP - REFN` |
 | `VDD`, `VSS` | supply | 1.2 V nominal, 1.14 V to 1.26 V |
 
 ## Circuit
 
-Each input reaches the preamplifier through a 9 um x 9 um MIM capacitor (162 fF). While `CLK` is low, the outer plate follows its input through a switch, and the gate side is reset to `VDD` by a pMOS switch. When `CLK` rises, the gate reset and the input switch open, and the outer plate moves to `VCM`, so each gate moves by `-a (V - 0.6 V)`. The measured attenuation `a` is 0.60 at tt (60 mV between `GINP` and `GREFP` for 100 mV between `INP` and `REFP`).
+Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um x 9 um MIM capacitor (about 162 fF) through a transmission gate, a boosted `nfet_01v8_lvt` 1/0.15 beside a `pfet_01v8_lvt` 1/0.35 on `CLK`. While `CLK` is low the gate side of each capacitor is reset to the node `GR` by a `pfet_01v8_lvt` 8/0.35 on `CLKD`. When `CLK` rises the switches open, the resets open two inverters later, and native `nfet_03v3_nvt` 4/0.5 shorts join the `INP` and `INN` plates and the `REFP` and `REFN` plates. Each gate then moves by minus a times half its own pair's difference (a about 0.63), and neither common mode reaches the quad in the first order.
 
-- The input switch is an nMOS with a boosted gate in parallel with a pMOS. The `VCM` switch is an nMOS with a boosted gate. Two clock boosters, each a MIM capacitor kicked by a clock phase, lift these gates to about 1.7 V at tt, because at `ss_lv_cold` an nMOS or pMOS with its gate at a rail has almost no drive at 0.6 V.
-- The gate sides reset to `VDD` rather than to a replica common mode. A replica stack fed by a pMOS source settles against that source anyway, and `VDD` leaves the tails more headroom at `ss_lv_cold` than any replica level.
-- `INP` and `REFP` share one tail, and `INN` and `REFN` the other. The drains are crossed as in figure 5a (`INP` and `REFN` on `DX`, `INN` and `REFP` on `DY`), so each pair is balanced at every threshold and a tail mismatch moves no threshold.
-- Each tail is a current source mirrored from `IBIAS` (20 uA) that an integration window turns on from the rise of `CLK` until the latch clock rises. A 5 uA keeper stays on, so the source node stays near its operating point during reset.
-- `DX` and `DY` are precharged to `VDD`. They integrate down from the boost of the `VCM` switches until the latch clock rises, then hold, so the latch's input devices keep their drive.
-- The latch is a StrongARM: a tail on the delayed latch clock, an input pair on `DX` and `DY`, a cross-coupled nMOS pair on top of it, and a cross-coupled pMOS pair, with the outputs and the internal nodes precharged high. The latch clock is the `VCM` switches' kick delayed by six inverters of 0.84/2.0 um, sized so that the wiring of the layout moves the delay little.
-
-## Sizing estimates
-
-| Quantity | Estimate | Basis |
+| Part | Devices | Note |
 |---|---|---|
-| Quad device gate area | 16 um2 | W = 2 um x 8 fingers, L = 1 um |
-| Pair offset sigma | 2.0 mV | AVT of about 8 mV um for a pair's difference, over sqrt(16 um2) |
-| Gate-referred offset sigma | 2.8 mV | two pairs, sqrt(2) x 2.0 mV |
-| Input-referred offset sigma from the quad | 4.7 mV | 2.8 mV / a, with a = 0.60 |
-| Coupling capacitance | 162 fF | 2 fF/um2 x 81 um2 |
-| Gate capacitance of a quad device | about 100 fF | 2/3 x 8.5 fF/um2 x 16 um2, plus overlap |
-| Channel charge of an input switch | 0.5 fC (nMOS), 0.9 fC (pMOS), of opposite sign | nMOS 1.0 um x 0.15 um at 0.4 V overdrive, pMOS 2.0 um x 0.35 um at 0.15 V, at a 0.6 V input |
-| Delay at `ss_lv_cold` | 1.25 ns | 0.6 ns from `CLK` to the boosted `VCM` switch (four gate delays of 0.16 to 0.25 ns at FO4), 0.4 ns of integration, 0.2 ns of regeneration from a 1 mV start, 0.05 ns of output inverter |
-| Average current at tt | about 130 uA | f C dV of `DX` and `DY` (2 x 45 fF x 1.2 V), of the four gate nodes after the source kick (4 x 260 fF x 0.1 V) and of the clock logic and boosters (about 200 fC), plus 20 uA standing in `IBIAS` and the keepers |
-| Area | about 1330 um2 before routing space | blocks with their rings as placed by the layout generator on an earlier v0 sizing: capacitor array 465 um2, quad 231 um2, tails 211 um2, the rest 423 um2 |
-| Redundancy budget | 75 mV | 1.2 V full scale / 16 |
+| Switch booster | MIM 3 x 3 um on `CLKB`, own n-well on `BS` | `GS` about 1.65 to 1.8 V while `CLK` is low |
+| Booster clamp | `pfet_01v8_lvt` 1/0.35, source on `GS`, gate and drain on `VDD` | conducts only where `GS` exceeds `VDD` by a pMOS threshold (ff, cold) |
+| Gate reset level `GR` | `pfet_01v8` 16/0.35 from `GR` to `VSS`, fed with about 2 uA mirrored from `IBIAS`, MIM 10 x 10 um to `VSS` | about 0.97 V at `ss_lv_hot` |
+| Plate shorts | `nfet_03v3_nvt` 4/0.5, gate from an inverter 0.42/2 on `CLKB` | |
+| Quad | `nfet_01v8_lvt` 10/0.5 x4 each, `INP`/`REFP` on tail A, `INN`/`REFN` on tail B, drains crossed | |
+| Tails | 20:1 mirrors from `IBIAS` (1/1), switched by `CLK` | |
+| Tail cut | two series `nfet_01v8_lvt` 6/0.15 per branch, gated by `DX` and `DY`, two branches per tail with opposite stacking | |
+| Precharge | `pfet_01v8_lvt` 3/0.35 on `DX` and `DY` and an equaliser, released by `PCH` four inverters after `CLK` | |
+| Second stage | pMOS tail 2/0.35 x8 on `LEN`, cross-coupled `pfet_01v8_lvt` 12/0.35, cross-coupled `nfet_03v3_nvt` 0.7/0.6, hold devices `nfet_01v8` 8/0.15 gated by `DY` and `DX`, resets on `CLKB` | |
+| Buffers | inverters 1/0.42 then 1/3 on each of `LP` and `LN` | |
 
-The quad alone meets the 5.0 mV target that the plan sets for the 6 mV row. The latch term was meant to be small behind the preamplifier gain `(gm/ID) a dV / 2`, which is about 2.5 at a 0.4 V drop. Half the difference of the two switch charges is about 0.2 fC, or 1 mV on 200 fF. The delay estimate already misses the 1.2 ns row at `ss_lv_cold` before any wiring, and the area estimate leaves 170 um2 for routing under the 1500 um2 row, which the generated floorplan does not reach.
+- The gates reset to `GR` rather than to `VDD`, so the quad works at a lower overdrive and a higher gm/ID, and the preamplifier gain that divides the latch's offset rises. `GR` must sink current, because the precharge of `DX` and `DY` pushes charge back through the quad into the gates every cycle, so it is a pMOS follower to `VSS`. A native follower from `VDD` was tried first and `GR` was pumped to 1.3 to 1.5 V.
+- The hold devices use the higher threshold of `nfet_01v8`, so they release while the cut still holds `DX` and `DY` above the quad's triode edge (review V3). The `delay` testbench prints the `DX`/`DY` common mode at the end of the compare phase (`vcm_cut_v`) and its fall over the last 0.5 ns (`vcm_cut_fall_mv`), which shows where the cut has stopped the tails.
+- The plate transfer comes while the precharge still holds `DX` and `DY` (review V5). In the stress testbench at `ff_hv_cold`, `DX` and `DY` peak at 1.258 V, within 2 mV of `VDD`.
+- The reference levels (±75, ±225, ±375 mV) and the common mode are those of the stage, and the same cell serves all six comparators.
 
-## Where v0 falls short
+## Current budget
 
-- **Offset.** The 40-sample offset sigma is 13 to 15 mV against 6 mV. A 10 mV step on the gate of one device, put in with a series source in a scratch deck on the sizing of commit 6648efc, moved the threshold by 31 mV for a quad device, 15.5 mV for a latch input device and 2 mV for a cross-coupled latch device. The quad term is twice what the attenuation of 0.60 predicts, because the sampling network does not settle (next point), and the latch input term shows a preamplifier gain of only 0.65 at the latch clock.
-- **Sampling network.** The input switches and the gate reset switches are too weak. At the start of the hold interval the plates are still 15 to 25 mV from their inputs, and the gates sit up to 45 mV above `VDD`, with a different value on each gate, because the source nodes of the pairs recover slowly after each compare phase and couple into the floating gates. The charge that the plates still draw from the held 200 fF nodes is most of the kickback (6 to 34 mV, growing with the input's distance from `VCM`). The next version needs the input switches under about 1.2 kOhm and the gate reset under about 0.8 kOhm at `ss_lv_cold`, with charge cancellation on the input switches.
-- **Latch at the ss corners.** With lvt thresholds of 0.62 to 0.74 V (L from 0.5 to 0.15 um) against a 1.14 V supply, the nMOS and pMOS of a cross-coupled latch are never on together, and the latch stalls near mid-rail. Four latches were simulated on the same front end in scratch decks that are not kept, each with 1 mV of overdrive:
-  1. StrongARM on `DX`/`DY` with the preamplifier integrating through the whole compare phase: 1.6 ns at tt, no decision within the 2 ns compare phase at `ss_lv_cold` (the inputs starve once `DX` falls below 0.7 V);
-  2. double-tail second stage with outputs precharged low: 1.9 ns at tt, no decision at `ss_lv_cold` (the outputs stall together at 0.55 V);
-  3. parallel-input nMOS latch: 1.19 ns at tt and 1.85 to 1.90 ns at `ss_lv_cold`, but the cross-coupled pair decides before the preamplifier has a signal, so 39 of 40 samples fell outside the ±50 mV window;
-  4. StrongARM on a preamplifier that holds at the latch clock, the v0 latch: 1.36 to 1.41 ns at tt and the measurable offset above, with no decision within 2 ns for small inputs at `ss_lv_cold` and `ss_lv_hot`.
-- **Clock path.** The front end needs four gate delays from `CLK` to the boosted `VCM` switch, and an FO4 inverter of lvt devices takes 160 to 250 ps at `ss_lv_cold`, so about 0.6 ns of the 1.2 ns is spent before the preamplifier sees its signal.
-- **Current.** The recharge of `DX`, `DY` and the four gate nodes, the clock drivers and the two boosters take the average current to 167 uA at tt and 220 uA at `ff_hv_hot`.
+The budget below is that of version 1 as chosen by the front-end study (`designs/front_end_b.json`), at `ff_hv_hot` with the stimulus of the `current` testbench at +75 mV, periods 3 to 10. It was split in a scratch deck, not kept, that gives every group of devices its own 0 V source on its `VDD` and `VSS` side, and it leaves out the ff MIM and resistor corner.
+
+| Part | Current (uA) | Where it goes |
+|---|---|---|
+| Second-stage tail | 100.9 | hold devices 59.0, natives 21.4, latch resets 20.4 |
+| Precharge | 49.7 | the charge that the tails take from `DX` and `DY` until the cut |
+| Clock inverters | 103.3 | `XC1` 23.9 (with the booster capacitor), `XC2` 43.0, `XC3` 3.9, `XC4` 9.0, `XC5` 17.9, `XSH` 5.6 |
+| Buffers | 15.4 | |
+| Booster | 3.4 | |
+| Plate switches, shorts, gate resets | 0.0 | their charge comes from the input sources, which the testbench does not count |
+| `IBIAS` | 9.9 | |
+| `CLK` input | 14.3 | |
+| Sum | 297.0 | |
+| `current` testbench | 292.1 to 292.9 | `signoff sim` at `ff_hv_hot` on commit b154de1 |
+
+The sum lies 4.1 uA (1.4 %) above the testbench, which applies the low MIM corner that the budget deck leaves out. Most of the second-stage current is crowbar: `LEN` falls about 0.3 ns after the `CLK` rise, while `DX` and `DY` are still near `VDD` and both hold devices are fully on. About 17 uA of it is static, because the cut stops `DX` and `DY` near 0.56 V, where the winner's hold device still conducts. The budget was not repeated on the final sizing, whose current is 311 to 313 uA at `ff_hv_hot`.
 
 ## Figures on the schematic
 
-Each figure was made on commit 780799d with `signoff sim signoff/comparator.toml BENCH --corner CORNER --schematic`, with `--samples 40` for `offset_mc`. Every testbench runs two clock cycles with the same inputs and judges the second. Commit 7234d81 and the ones before it had `OUTP` and `OUTN` swapped behind the StrongARM latch, which the threshold searches did not notice, so the searches now report no threshold unless `OUTP` wins at the high edge.
+Each figure comes from `bash .ci/run` on a clean clone of commit fb44a28, whose `signoff run signoff/comparator.toml` runs every testbench on the schematic because the cell has no layout, with 40 samples for `offset_mc` (its verdict is discussed in `doc/runtime.md`). Every testbench runs two clock cycles with the same inputs and judges the second.
 
-| Bench | Corner | Figure | Limit |
-|---|---|---|---|
-| `offset` (six levels) | tt | 0.01 to 0.13 mV | ±5 mV |
-| `offset` | `ff_hv_cold`, `ff_hv_hot` | -0.013 to 0.013 mV | ±5 mV |
-| `offset` | `fs_hv_hot` | 0.28 to 0.55 mV | ±5 mV |
-| `offset` | `sf_lv_cold` | 0.9 to 2.1 mV | ±5 mV |
-| `offset` | `ss_lv_cold` | nan at five levels, 182 mV at the sixth: no decision near the threshold | ±5 mV |
-| `offset` | `ss_lv_hot` | nan at one level, 62 to 191 mV at the others | ±5 mV |
-| `offset_mc` | tt, 40 samples | sigma 13.4 and 14.7 mV at +225 and +375 mV; one sample outside the window at the other four levels | sigma ≤ 6 mV |
-| `cm` | tt, `ss_lv_cold`, `sf_lv_cold` | nan: the threshold moves more than 20 mV for 100 mV of input common mode | ±3 mV |
-| `kickback` | tt, 0.5, 0.6 and 0.7 V common mode | 6.5 to 35 mV | ≤ 5 mV |
-| `delay` | tt | 1.36 to 1.41 ns | ≤ 1.2 ns |
-| `delay` | `ss_lv_cold` | nan: no decision within the compare phase | ≤ 1.2 ns |
-| `current` | tt | 167 uA | ≤ 150 uA |
-| `current` | `ff_hv_hot` | 220 uA | ≤ 150 uA |
-
-The delay bench was checked once against a waveform dump of an earlier one-cycle version of the same bench: the crossing times of `CLK` and `OUTP` read from the dump gave 1.8866 ns, and the bench printed 1.88656 ns. The current bench was checked against a separate integration of the supply and clock currents of one run (177.91 uA against 177.925 uA, on an earlier netlist), and the kickback bench against a plot of one case (25.13 mV on both, also on an earlier netlist).
-
-## Figures after extraction
-
-The layout passes the kit's DRC (KLayout deck and Magic), LVS with device sizes, and extraction. Its bounding box with the outer ring is 1923 um2 against the 1500 um2 row. The groups and their rings alone take about 1330 um2, so the floorplan cannot reach the row without fewer groups or smaller capacitors.
-
-The figures below come from `bash .ci/run` on a clean clone of commit 780799d, which runs `signoff run signoff/comparator.toml` on the extracted netlist.
+| Corner | `offset` (mV) | `cm`, largest shift (mV) | `kickback` (mV) | Hold from 0.3 ns after `CLK` (mV) | `current` (uA) |
+|---|---|---|---|---|---|
+| `tt` | -0.037 to -0.036 | 12.6, no value in 2 of 12 | 13.1 | 0.30 | 207 to 210 |
+| `ss_lv_cold` | -0.013 to 0.012 | 13.5, no value in 6 of 12 | 27.9 | 0.12 | 157 to 159 |
+| `ss_lv_hot` | 0.012 to 0.013 | 18.0, no value in 6 of 12 | 33.7 | 0.67 | 216 to 218 |
+| `ff_hv_cold` | -0.013 to 0.012 | 9.1 | 9.7 | 0.18 | 214 to 218 |
+| `ff_hv_hot` | 0.134 to 0.135 | 9.6 | 35.6 | 1.32 | 311 to 313 |
+| `sf_lv_cold` | -0.013 to 0.013 | 18.8, no value in 2 of 12 | 17.3 | 0.11 | 157 to 159 |
+| `fs_hv_hot` | 0.061 to 0.159 | 12.9 | 15.6 | 1.71 | 349 to 361 |
+| Limit | ±5 | ±3 | 5 | none | 150 |
 
 | Row | Figure | Limit |
 |---|---|---|
-| `offset_sigma_*` | no value: in 40 of 40 samples both ends of the ±50 mV window decide alike | ≤ 6 mV |
-| `offset_systematic` | no value at any corner | ±5 mV |
-| `decision_delay` | no value at `ss_lv_cold` and `ss_lv_hot` | ≤ 1.2 ns |
-| `kickback` | 2.7 to 99.7 mV, worst at `ff_hv_hot` | ≤ 5 mV |
-| `supply_current` | 236 to 359 uA, worst at `fs_hv_hot` | ≤ 150 uA |
-| `cm_offset_shift` | no value at any corner | ±3 mV |
-| `area` | 1923 um2 | ≤ 1500 um2 |
+| `offset_sigma_*`, 40 samples at tt | 8.30, 8.56, 9.39 mV at +75, +225, +375 mV; 8.20, 8.26, 8.84 mV at -75, -225, -375 mV | 6 mV |
+| `decision_delay` | 1.158 to 1.177 ns at `ss_lv_cold`, 1.442 to 1.478 ns at `ss_lv_hot` | 1.2 ns |
+| `device_voltage` (the project's own row, `ff_hv_cold`) | 1.784 V (`MBNS` drain to source, just after the `CLK` rise) | 1.8 V |
 
-A waveform of the extracted netlist of commit 7234d81 at tt (its `offset` deck, with 200 mV of overdrive) shows why nothing decides: the latch clock rises 1.7 ns after `CLK` instead of the 0.67 ns of the schematic, so the second cycle's decision comes after the testbench reads it and the first one spills into the reset phase. The extracted wiring adds 593 fF in all, 20 to 40 fF on each net of the latch clock chain and of the clock logic, and the gate nodes carry 28 to 36 fF each, which also leaves the four attenuations unequal by about 2.5 %. The narrowed input device (`tests/faults/narrow_input_device.patch`) builds, extracts and simulates, but it cannot be caught while `offset_systematic` fails without it.
+The `device_voltage` row is printed by every sign-off run but gates nothing until version 1 is drawn, because a gating row would also need its extracted item in `signoff/pending`. A `cm` value is missing where the threshold at 0.5 or 0.7 V moves by more than the ±20 mV search window from the one at 0.6 V, which happens at ±225 and ±375 mV. Where the delay is measured, the `DX`/`DY` common mode stops at 0.63 to 0.64 V (`ss_lv_cold`) and 0.54 to 0.55 V (`ss_lv_hot`) and falls by 11 to 35 mV over the last 0.5 ns, so the cut holds both nodes above the quad's triode edge. The targets that this schematic was sized against (1.05 ns, 5 mV sigma, ±2 mV systematic, ±1.5 mV common mode, 3 mV kickback, 120 uA) leave room for extraction, and only the systematic offset meets its target.
+
+The delay testbench was checked once against a waveform dump on version 0, the current testbench against a separate integration of one run, and the kickback testbench against a plot of one case (`doc/comparator.md` at commit b154de1). The common-mode and delay searches and the larger-input pick of the kickback testbench are tested on a behavioural comparator in `tests/test_benches.py`, with a known shift of either sign, both window edges, swapped outputs, and unequal kicks in both orders.
+
+## Attempts
+
+Every attempt below is a sizing file in `studies/comparator_v1/attempts/`, and `make -f studies/comparator_v1/Makefile ATTEMPT=NAME CASE` runs it (cases `offset`, `cm`, `kickback`, `delay`, `current`, `offset_mc` and `stress`, at the corners given in the Makefile). Unless a row says otherwise, the figures were made with `signoff sim` on the schematic, through a configuration equal to `studies/comparator_v1/attempts.toml`. Attempts os1 to os4, cm1 to cm6 and cur1 to cur8 used the testbenches of commit b154de1. Attempts m1 to m3, f2 to f4 and kb1 to kb5 used those of commit 9283b18, whose `offset`, `offset_mc` and `cm` searches take a 50 ps step, which moves a threshold by 0.32 mV at most, and whose `kickback` prints the same binding figure. Sigma figures marked "seed 11" use `--samples 20 --seed 11` and are about 10 % lower than those of the fixed seeds of `signoff run` for the same sizing.
+
+### Offset sigma and delay
+
+The second stage sets the sigma. A 10 mV step in series with one gate moved the threshold at +75 mV by 15.9 mV for a quad device, 10.7 mV for a hold device and 12.5 mV for a cross-coupled pMOS once the gates reset to `GR` (17.5, 13.3 to 14.5 and 14 to 15 mV with the gates reset to `VDD`). With the kit's mismatch of each size (`nfet_01v8` 4/0.15 6.2 mV, `pfet_01v8_lvt` 12/0.35 4.0 mV, quad 1.1 mV of VGS sigma), that gives about 3.5 mV from the quad, 9.3 mV from the two hold devices and 7.1 mV from the two pMOS. These sensitivities and sigmas come from scratch decks that are not kept.
+
+| Attempt | Change | Sigma, +75 to -375 mV | Delay `ss_lv_cold` / `ss_lv_hot` (ns) |
+|---|---|---|---|
+| front end B (`designs/front_end_b.json`) | | 13.24 to 14.47 mV, 40 samples | 1.164 to 1.177 / 1.490 to 1.513 |
+| os1 | gates reset to `GR` | 8.98 mV at +75 mV only, 10 samples of a scratch deck | 1.166 / 1.499, scratch deck |
+| os2 | os1, cross-coupled pMOS 6/0.35, natives 1/0.5 | 7.73 mV, same scratch deck | 1.147 / 1.586, scratch deck |
+| os3 | os1, quad 10/0.5 x4, cut 6/0.15, tails 20:1, hold devices 8/0.15, `XC3`/`XC4` 2/4 | 7.63 to 7.94 mV, seed 11 | 1.156 to 1.169 / 1.431 to 1.462 |
+| os4 | os3 with hold devices 8/0.35 | 7.63 to 8.00 mV, seed 11 | 1.167 to 1.179 / 1.446 to 1.469 |
+| version 1 | os3 with the booster clamp | 8.20 to 9.39 mV, 40 samples | 1.158 to 1.177 / 1.442 to 1.478 |
+| f3 | version 1 with the gates reset to `VDD` | 7.28 to 10.05 mV, 20 samples | not run |
+
+- The hold devices stop setting the sigma once they are 8 um wide: os4, with about half the hold mismatch of os3, gives the same sigma within 0.1 mV. The two cross-coupled pMOS (about 7 mV) and the quad (about 3.5 mV) remain.
+- A longer pMOS lowers its mismatch but stalls the regeneration: 12/0.7 gave no decision within the compare phase at either ss corner, and 15/0.45 cost 0.29 ns. A wider one raises its gain as fast as it lowers its mismatch. Wider hold devices load `DX` and `DY` (8/0.15 instead of 4/0.15 cost 0.12 ns at `ss_lv_hot` on os1).
+- A wider quad at the same area (10/0.5 x4 instead of 5/1 x4) raised the gain at no cost in delay. A larger quad loads `DX`, `DY` and the gates and costs delay.
+- At `ss_lv_hot` the precharge lets go about 0.5 ns after the `CLK` edge, and at 125 °C the hold devices still conduct with `DX` at 0.6 V, so the losing side of the latch sits at 0.3 to 0.5 V for about 0.4 ns. Below about 0.7 V the cut devices throttle the tails just where the holds need `DX` and `DY` to keep falling. Each clock or sizing change found buys 0.04 to 0.09 ns.
+- Reaching 5 mV needs the pMOS term halved, so twice the preamplifier gain when the holds release or four times the pMOS area at the same strength. The area route costs more delay than the whole budget, and the gain route (a stop level of `DX` and `DY` lower than the release of the holds with margin at every corner) was not tried. Both rows stay open.
+
+### Common-mode shift
+
+The shift is a gain mismatch between the input pair and the reference pair, proportional to the level, with two causes of opposite sign. At `ss_lv_cold` the plate of a 0.89 V input is still about 57 mV short when `CLK` rises, because the switch has little drive at the top of the range, so the pair with the higher plate loses gain. At `ff_hv_hot` the shorts' gate passes 0.35 V about 110 ps before the resets turn off, so the pair that shares first (the one at 0.5 V) loses part of its difference through the resets. The figures below are the largest shift in mV, with "nan" where a threshold left the ±20 mV window.
+
+| Attempt | Change against front end B | tt | `ss_lv_cold` | `ff_hv_hot` |
+|---|---|---|---|---|
+| front end B | | 3.05 | nan (14.1 found) | 17.9 |
+| cm1 | shorts' gate from a NOR of `CLKB` and `CLKDB`, so the shorts close after the resets open | nan | nan | nan |
+| cm2 | resets on `CLK` | 19.1 | nan (15.4 found) | 7.7 |
+| cm3 | cm1 with a faster NOR, switches 3/3 um with their bodies on their inputs, booster 5 x 5 um, coupling capacitor 7 x 7 um | nan | nan | nan |
+| cm4 | cm3's sampling with front end B's timing, larger shorts' driver | 11.2 | 7.4 | 17.4 |
+| cm5 | `XC1` and `XC2` doubled, switches 3/2 um on their inputs, booster 5 x 5 um | 5.7 | nan (13.2 found) | 6.2 |
+| cm6 | cm4's sampling with cm5's clock chain | 1.95 | 15.1 | 10.9 |
+| f2 | version 1 with cm5's clock chain | nan (17.3 found) | nan (17.0 found) | 8.2 |
+| version 1 | | nan (12.6 found) | nan (13.5 found) | 9.6 |
+| f3 | version 1 with the gates reset to `VDD` | nan (12.3 found) | nan (14.3 found) | not run |
+
+- Sharing after the resets have opened (cm1, cm3) puts the sharing where `PCH` releases `DX` and `DY`, and the low plate rises before the high one falls, so the quad first sees a transient of the wrong sign. Holding `PCH` and `LEN` back until the sharing is done costs about 130 ps at tt, where the delay row already fails.
+- Resets on `CLK` (cm2) remove the race, but the gates then float while `GS` falls, and the switch charge and the shorts' turn-on charge reach the gates.
+- Faster sampling needs a stronger switch at the top of the input range, and its gate cannot rise further because `GS` is already at the 1.8 V rating at `ff_hv_cold`.
+- The larger tail current and the wider quad of version 1 make the shift larger than in front end B at tt and `ss_lv_cold`. f3 shows that the reset level `GR` is not the cause.
+- cm6 gives the smallest shift at tt, but its kickback is 14 to 49 mV and its current 340 uA at `ff_hv_hot`, so it was not taken. The row stays open, and a clock order that shares before the tails turn on without delaying the precharge release has not been found.
+
+### Supply current
+
+| Attempt | Change | tt (uA) | `ff_hv_hot` (uA) | Delay `ss_lv_cold` / `ss_lv_hot` (ns) |
+|---|---|---|---|---|
+| front end B | | 193.4 to 195.4 | 292.1 to 292.9 | 1.164 to 1.177 / 1.490 to 1.513 |
+| cur1 | gate resets 2/0.35, `XC2` 3/6 | 171.7 to 174.1 | 254.3 to 256.6 | 1.168 to 1.180 / 1.467 to 1.513 |
+| cur2 | cur1, hold devices 1/0.15 | 155.7 to 156.8 | 236.3 to 237.2 | 1.172 to 1.179 / 1.444 to 1.500 |
+| cur3 | cur2, second-stage tail x4, `XC5` 1.5/3 | 141.8 to 142.7 | 212.5 to 213.0 | 1.206 to 1.214 / 1.545 to 1.557 |
+| cur4 | cur3, precharge 2/0.35 and equaliser 1/0.35, `XC3`/`XC4` 0.5/1 | 133.2 to 134.2 | 201.1 to 201.8 | 1.192 to 1.198 / 1.541 to 1.573 |
+| cur5 | cur4, natives 0.42/0.8, booster clamp | 130.7 to 131.7 | 199.2 to 200.3 | 1.358 to 1.373 / 1.495 to 1.571 |
+| cur6 | cur4, gate resets 1/0.35, booster clamp | 131.4 to 132.0 | 200.7 to 201.6 | 1.204 to 1.211 / 1.585 to 1.627 |
+| cur7 | cur4, booster clamp | 132.8 to 133.8 | 202.8 to 203.8 | 1.196 to 1.206 / 1.556 to 1.596 |
+| cur8 | cur7 with hold devices 2/0.15 | 136.4 to 137.8 | 201.9 to 202.8 | 1.153 to 1.166 / 1.509 to 1.545 |
+| m1 | cur8 with os3's `GR` reset and quad | not run | 215.8 to 216.0 | 1.160 to 1.170 / 1.516 to 1.540 |
+| m2 | m1 with hold devices 4/0.15 | not run | 235.1 to 235.8 | 1.204 to 1.221 / 1.618 to 1.656 |
+| m3 | m1 with os3's hold devices, cut and tails | not run | 250.1 to 250.6 | 1.228 to 1.244 / 1.548 to 1.573 |
+
+cur7 moved the systematic offset to 2.5 mV at `fs_hv_hot`, which its 1 um hold devices cause, and cur8 restores 2 um. cur8 reaches 207 uA at `fs_hv_hot`, its worst corner. The current cuts cost offset sigma: with 20 samples of the fixed seeds, m1 gave 21.0 to 24.7 mV (two samples a level outside the ±50 mV window), m2 12.8 to 13.9 mV and m3 11.0 to 11.9 mV, against 8.2 to 9.4 mV for version 1 with 40, so version 1 keeps os3's second stage and pays 311 uA at `ff_hv_hot` and 361 uA at `fs_hv_hot`. The remaining second-stage charge is set by the time that `DX` and `DY` need to fall with the holds fully on, and by the leakage of the natives and the pMOS at 125 °C. We think that 120 uA needs a second stage that switches off once an output has risen, or one whose pull-down is released by a threshold device on `DX` and `DY` rather than through the holds. Foot switches gated by the output buffers (both feet open in the common-mode rise of `LP` and `LN`, and both outputs end high), foot switches with their own high-threshold drivers (1.39 and 1.91 ns), regular-threshold cut devices (the second-stage tail rises from 101 to 149 uA) and a regular-threshold cross-coupled pMOS (about 2 ns at `ff_hv_hot`) were tried on scratch netlists and not kept. The row stays open.
+
+### Device voltage
+
+Front end B takes `MBNS` (drain to source) and the switch gate to body to 1.925 V at `ff_hv_cold`, just after the `CLK` rise. str1 (booster capacitor 2.5 x 2.5 um) gave 1.758 V but left the 0.89 V plate at 0.720 V after one sampling phase at `ss_lv_cold` (0.813 V before), and str2 (a 2/0.35 clamp on `BS`) 1.756 V with the plate at 0.771 V. The clamp of version 1, a 1/0.35 pMOS on `GS`, gives 1.784 V, 16 mV under the rating, and costs 0.04 V of `GS` at `ss_lv_cold`. The row is met, with little margin.
+
+### Kickback
+
+Three terms add up on the held node in front end B. The native shorts, with their gates at 0 V, still pass 24.6 uA at `ff_hv_hot` between plates at 0.8 and 0.2 V, so once the testbench holds the inputs the 200 fF nodes supply that current and drift by 36 mV before the `CLK` rise. At `ss_lv_cold` the shorts' gate falls below 0.2 V only 528 ps after the `CLK` fall, and the plate of a 1.0 V input is still about 125 mV short at the hold start, because the boosted nMOS is off there and the 1/0.35 pMOS gives 13.7 kOhm. And the switches release their channel charge at the `CLK` rise, about 3 mV even with equal inputs. Figures are the largest `vkick_mv` over the 45 cases of a corner.
+
+| Attempt | Change against front end B | tt | `ss_lv_cold` | `ff_hv_hot` |
+|---|---|---|---|---|
+| front end B | | 14.2 | 27.2 | 38.5 |
+| kb1 | each short made of 24 natives of 0.42/0.8, which leak 15 times less for the same on current | 14.5 | 26.8 | 9.1 |
+| kb2 | kb1, shorts' gate released early by an inverter from `CLK`, switch pMOS 2/0.35, coupling capacitor 5 x 5 um, dummies on the input side | 7.6 | 3.9 | 10.9 |
+| kb3 | kb2 with the switch pMOS split into a half on `CLK` and a half that opens one stage later, capacitor 4.5 x 4.5 um | 3.5 | 3.7 | 4.8 |
+| kb4 | kb3 with a 4 x 4 um capacitor and pMOS about 15 % smaller | 3.2 | 2.9 | 4.4 |
+| kb5 | kb4 with 8 natives a short | 3.4 | 2.8 | 4.6 |
+| f4 | version 1 with kb1's shorts | 18.7 | 32.0 | 7.5 |
+| version 1 | | 13.1 | 27.9 | 35.6 |
+
+- kb4 meets the 5 mV limit at all seven corners (2.9 to 4.7 mV), but its common-mode shift reaches 18.4 mV at tt and every threshold at 0.7 V is lost at `ss_lv_cold`, and it decides in 1.24 ns at `ss_lv_cold` and 1.61 ns at `ss_lv_hot`. The small coupling capacitor leaves the quad a smaller share of the input, and the half of the switch charge that lands on the plate side, where the dummies do nothing, moves a 16 um2 plate by tens of millivolts and differs between the input and reference pairs. kb5 shows that the larger shorts explain only part of it.
+- What remains in kb4 is switch charge at the `CLK` rise, not residue: the plates are within 11 mV at `ss_lv_cold` and within 1 mV elsewhere at the hold start, and three charge events land 20 to 60 ps apart instead of cancelling (+4.4 mV at 6.54 ns on a 1.0 V input at `ff_hv_hot`, -4.4 mV on a 0.2 V input at `sf_lv_cold`). The inputs end the hold within 1.4 mV of where they started.
+- f4 takes the leakage term out of version 1 at `ff_hv_hot`, but the slower shorts cost 0.03 ns at `ss_lv_cold` (1.209 to 1.215 ns, past the 1.2 ns limit), raise the kickback at tt and `ss_lv_cold`, and lose more common-mode thresholds (ten of twelve at `ss_lv_cold`), so it was not taken.
+- The path we see is kb4's shorts, early release and split pMOS with the 9 x 9 um capacitor of version 1, and dummies on the plate side as well, which was not simulated. The row stays open.
+
+## Version 0
+
+Version 0 (`designs/comparator_v0.json`) moved the outer plates from the inputs to `VCM` at compare and used a StrongARM latch on a six-inverter delay. It made no decision at `ss_lv_cold`, its offset sigma was 13 to 15 mV, and after extraction its latch clock lagged by 1.7 ns. Its figures, causes and latch attempts are in this note at commit b154de1. The layout generator (`niaset layout comparator`) still draws version 0 until version 1 is drawn.

@@ -1,20 +1,22 @@
 # CI run time
 
-Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1cf9a39, so on two cores of this machine with nothing else running. The whole run took 35 min 30 s and passed. Sign-off still runs on version 0, so the benches and their counts are those of version 0, and the new lock's MIM and resistor corners did not change them.
+Measured with `bash .ci/run` on a clean clone of commit fb44a28 on all eight cores of this machine, with nothing else running: 11 min 56 s, with 67.9 min of processor time. That run ended SIGNOFF FAIL only because the new `device_voltage` row had no extracted item, and the next commit made that row a printed one, which changes no run. On two cores the processor time alone comes to about 34 minutes, which is an estimate, not a measurement. Version 1 is judged on its schematic, so there is no DRC, LVS or extraction, and signoff does not give the wall time of each testbench.
 
-| Part | Transients | Model loads | Wall time (2 cores) |
+| Part | Transients | Model loads | Wall time |
 |---|---|---|---|
-| Tool check and `make test` (233 tests) | small | about 22 | 1 min 43 s |
-| Netlist and layout (eight floorplan attempts) | none | none | 6 min 7 s |
-| DRC, LVS and extraction | none | none | 15 s |
-| `offset` at 7 corners | 672 | 7 | part of the spec check (20 min 45 s) |
+| Tool check and `make test` (254 tests) | small | about 30 | 2 min 42 s |
+| Netlist, and the version 0 layout | none | none | 1 min 59 s |
+| `offset` at 7 corners | 672 | 7 | part of the spec check (6 min 32 s) |
 | `offset_mc`, 40 samples | 2,880 | 40 | part of the spec check |
 | `cm` at 7 corners | 1,512 | 7 | part of the spec check |
 | `delay` at 2 corners | 144 | 2 | part of the spec check |
-| `kickback` at 7 corners | 315 | 7 | part of the spec check |
+| `kickback` at 7 corners | 630 | 7 | part of the spec check |
 | `current` at 7 corners | 42 (10 periods each) | 7 | part of the spec check |
-| Fault `narrow_input_device` (netlist, layout, extraction, `offset` at 7 corners) | 672 | 7 | 6 min 54 s |
+| `stress` at `ff_hv_cold` | 1 (3 periods at 2 ps) | 1 | part of the spec check |
+| Fault `narrow_input_device` (netlist, `offset` at 7 corners) | 672 | 7 | 42 s |
 
-Every transient covers two clock cycles, of which the testbench judges the second. Searches stop early where both window edges decide alike, so the transient counts are upper bounds. The same run on all eight cores, with other jobs sharing the machine, took 20 min 40 s.
+Every transient covers two clock cycles, of which the testbench judges the second, except the `current` runs (ten periods) and the stress run (three periods at a 2 ps step). Searches stop early where both window edges decide alike, so the transient counts are upper bounds. The `offset`, `offset_mc` and `cm` searches use a 50 ps step. Against 10 ps on version 1, the step moved the `offset` thresholds at tt and `ss_lv_cold` by one bisection step (0.024 mV) at most, ten `offset_mc` samples by 0.2 mV at most, and the `cm` shifts at tt and `ss_lv_cold` by 0.32 mV at most, and it halved the run time of a search (100 s against 49 s of processor time for `offset` at tt).
 
-The front-end study is not part of CI. `make -f studies/front_end/Makefile cases-b` took about 25 minutes with `-j 4` and `cases-a` about 18 minutes with `JOBS=6`, while other simulations shared the machine.
+The `offset_mc` samples take most of the time, because the kit's mismatch models make every transient about 1.5 times slower. Version 1 has no layout yet, so DRC, LVS and extraction do not run, and the version 0 layout that `make layout` draws is not judged.
+
+The front-end study and the version 1 attempts are not part of CI. `make -f studies/front_end/Makefile cases-b` took about 25 minutes with `-j 4` on the front-end study's netlist.
