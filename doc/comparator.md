@@ -59,7 +59,7 @@ The sum lies 4.1 uA (1.4 %) above the testbench, which applies the low MIM corne
 
 ## Figures on the schematic
 
-Each figure comes from `bash .ci/run` on a clean clone of commit fb44a28, whose `signoff run signoff/comparator.toml` runs every testbench on the schematic because the cell has no layout, with 40 samples for `offset_mc` (its verdict is discussed in `doc/runtime.md`). Every testbench runs two clock cycles with the same inputs and judges the second.
+Each figure comes from `bash .ci/run` on a clean clone of commit 821e6ef, whose `signoff run signoff/comparator.toml` runs every testbench on the schematic because the cell has no layout, with 40 samples for `offset_mc`. The run on commit fb44a28 gave the same figures. Every testbench runs two clock cycles with the same inputs and judges the second.
 
 | Corner | `offset` (mV) | `cm`, largest shift (mV) | `kickback` (mV) | Hold from 0.3 ns after `CLK` (mV) | `current` (uA) |
 |---|---|---|---|---|---|
