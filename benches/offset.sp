@@ -18,7 +18,7 @@ coutp outp 0 20f
 coutn outn 0 20f
 .control
 set num_threads=1
-* The search reads only which output is high, so a 50 ps step is enough. Against 10 ps it moved the thresholds of version 1 by 0.32 mV at most, at half the run time.
+* The search reads only which output is high, so a 50 ps step is enough. Against 10 ps it moved the thresholds of designs/front_end_b.json by 0.32 mV at most, at half the run time.
 foreach level 75 225 375 -75 -225 -375
   let tmp = $level/1000
   set vrnow = "$&tmp"
