@@ -2,13 +2,14 @@ PYTHON ?= python3
 VENV   := .venv
 STAMP  := $(VENV)/.installed
 # Run the package from this tree, so that a planted fault in a copy is the code that runs.
-NIASET := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m niaset
+NIASET_PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+NIASET := $(NIASET_PY) -m niaset
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv netlist layout signoff test
+.PHONY: all venv netlist layout views extract signoff test
 
-all: netlist layout signoff
+all: netlist layout views extract signoff
 
 venv: $(STAMP)
 
@@ -22,6 +23,16 @@ netlist: $(STAMP)
 
 layout: $(STAMP)
 	$(NIASET) layout comparator
+
+# The LEF abstract; views/comparator.lef is the committed copy of build/views/comparator.lef.
+views: $(STAMP)
+	$(NIASET) views comparator
+
+# Magic's extracted netlist, then the same with every device's parallel fingers joined,
+# which is what signoff/comparator.toml simulates.
+extract: $(STAMP)
+	signoff extract signoff/comparator.toml -D own=
+	$(NIASET_PY) -m niaset.fingers build/extracted/comparator.spice build/extracted/comparator_merged.spice
 
 signoff:
 	signoff run signoff/comparator.toml

@@ -14,8 +14,8 @@ from niaset.sizing import Sizing, SizingError, load_sizing
 PROG = "niaset"
 
 
-# The layout generator draws version 0 until version 1 is drawn.
-DEFAULT_VERSION = {"netlist": 1, "layout": 0}
+# The version that each command builds when no sizing is given.
+DEFAULT_VERSION = {"netlist": 1, "layout": 1}
 
 
 def default_sizing(cell: str, command: str) -> str:
@@ -52,9 +52,15 @@ def build_parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("layout", help="check the sizing and write the cell's layout")
     p.add_argument("cell", help="cell name, e.g. comparator")
-    p.add_argument("--sizing", help="sizing file (default designs/CELL_v0.json)")
+    p.add_argument("--sizing", help="sizing file (default designs/CELL_v1.json)")
     p.add_argument("--out", help="output folder (default build/CELL)")
     p.set_defaults(func=cmd_layout)
+
+    p = sub.add_parser("views", help="write the cell's hand-over views (LEF) from its layout")
+    p.add_argument("cell", help="cell name, e.g. comparator")
+    p.add_argument("--layout", help="folder that 'niaset layout' wrote (default build/CELL)")
+    p.add_argument("--out", help="output folder (default build/views)")
+    p.set_defaults(func=cmd_views)
     return parser
 
 
@@ -92,6 +98,16 @@ def cmd_layout(args: argparse.Namespace) -> int:
     layout = importlib.import_module("niaset.layout")
     layout.write_layout(sizing, out)
     print(f"{PROG}: wrote layout of {sizing.cell} to {out}")
+    return 0
+
+
+def cmd_views(args: argparse.Namespace) -> int:
+    from niaset.views import write_lef
+
+    layout_dir = Path(args.layout if args.layout is not None else default_layout_dir(args.cell))
+    out = Path(args.out if args.out is not None else "build/views")
+    lef = write_lef(args.cell, layout_dir, out)
+    print(f"{PROG}: wrote {lef}")
     return 0
 
 

@@ -139,6 +139,10 @@ def read_subckt(path: str | Path, name: str) -> tuple[list[str], list[Element]]:
             break
         if keyword.startswith("."):
             raise DeviceVoltageError(f"{path}:{number}: cannot read '{words[0]}' inside subcircuit {name}")
+        if keyword[0] in "cr" and len(words) == 4:
+            # an extracted wire's capacitance or resistance: no rated device, and the
+            # voltage across it is that of two nets whose devices are checked
+            continue
         elements.append(_parse_element(path, number, line))
     else:
         if ports is None:

@@ -180,8 +180,9 @@ def test_garbled_device_line(capsys):
     assert_fails(capsys, "XCB: cap_mim_m3_1 needs 2 nets", cells=CASES / "device_voltage_cells_garbled.spice")
 
 
-def test_element_that_is_no_device(capsys):
-    assert_fails(capsys, "cannot read device line 'R1 A B 1k'", subckt="decoy", instance="xother")
+def test_subckt_of_wiring_alone(capsys):
+    # a resistor is read as extracted wiring, so a subcircuit of nothing else has no device
+    assert_fails(capsys, "subcircuit decoy holds no MOSFET or MIM capacitor", subckt="decoy", instance="xother")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -191,11 +192,22 @@ def test_element_that_is_no_device(capsys):
     ("XMQ OUT IN VSS VSS nfet w=1 l=0.15", "cannot read device line 'XMQ OUT IN VSS VSS nfet"),
     ("MQ OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", "cannot read device line 'MQ OUT"),
     (".include other.spice", "cannot read '.include' inside subcircuit pair"),
+    ("Cw0 BOOST", "cannot read device line 'Cw0 BOOST'"),
 ])
 def test_unreadable_lines(capsys, tmp_path, text, message):
     cells = tmp_path / "cells.spice"
     cells.write_text(CELLS.read_text().replace("XCB BOOST MID", f"{text}\nXCB BOOST MID"))
     assert_fails(capsys, message, cells=cells)
+
+
+def test_extracted_wiring_lines_are_no_devices(capsys, tmp_path):
+    # an extracted netlist adds wire capacitances and resistances between the devices
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.read_text().replace("XCB BOOST MID", "Cw0 BOOST VSS 4.8e-16\nRw1 MID MID__1 27.1\n"
+                                                                  "XCB BOOST MID"))
+    code, out, err = run(capsys, cells=cells)
+    assert code == 0, err
+    assert figures(out) == {"vmax_device_v": 3.0, "vmax_device_1v8_v": 2.5}
 
 
 def test_subckt_without_ends(capsys, tmp_path):

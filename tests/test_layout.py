@@ -1,24 +1,31 @@
+"""The comparator's layout generator: floorplan table, mirror rules, quad, rings, script, Magic runs.
+
+tests/cases/layout_v1_variants.json holds the device cells that the kit's Magic generators drew
+for designs/comparator_v1.json, and for the same sizing with MINP at w=7 (the narrow_input_device
+fault), as written by niaset.layout.probe_variants; test_variants_match_the_generators redraws them.
+"""
 from __future__ import annotations
 
 import copy
 import json
 import re
+import shutil
 
 import pytest
 
 from conftest import CASES
-from niaset import layout, layout_magic
-from niaset.layout_geometry import LayoutError, load_variants
-from niaset.layout_place import (RING_WIDTH, Dev, centroid_offsets, finger_centroids, normalise,
-                                 quad_block, quad_rows)
+from niaset import layout
+from niaset.layout import blocks, floorplan, magic
+from niaset.layout.blocks import RING_WIDTH, normalise
+from niaset.layout.geometry import LayoutError, load_variants
 
-SMALL = CASES / "layout_small.json"
-VARIANTS = CASES / "layout_small_variants.json"
+SIZING = CASES.parent.parent / "designs" / "comparator_v1.json"
+VARIANTS = CASES / "layout_v1_variants.json"
 
 
 @pytest.fixture(scope="module")
-def small():
-    return json.loads(SMALL.read_text())
+def sizing():
+    return json.loads(SIZING.read_text())
 
 
 @pytest.fixture(scope="module")
@@ -27,155 +34,255 @@ def variants():
 
 
 @pytest.fixture(scope="module")
-def built(small, variants):
-    return layout.build(small, variants)
+def built(sizing, variants):
+    return layout.build(sizing, variants)
 
 
-# SCRIPT
-def test_script_draws_every_finger_and_capacitor(small, built):
-    plan, _, drawing = built
-    script = layout.render_tcl(plan, drawing)
-    made = re.findall(r"^magic::gencell sky130::sky130_fd_pr__(\S+) (\S+) (.*)$", script, re.M)
-    names = [name for _, name, _ in made]
-    assert len(names) == len(set(names))
-    for dev in small["devices"]:
-        own = [n for n in names if n.split("_")[0] == dev["name"]]
-        assert len(own) == dev["fingers"], dev["name"]
-    for cap in small["capacitors"]:
-        assert cap["name"] in names
-    dummies = [n for n in names if n.startswith("DUMMY")]
-    assert len(dummies) == 4
-    for model, name, args in made:
-        if not model.startswith("cap"):
-            assert "nf 1 " in args and "guard 0" in args, name
+def _narrowed(sizing, factor=0.7):
+    changed = copy.deepcopy(sizing)
+    for dev in changed["devices"]:
+        if dev["name"] == "MINP":
+            dev["w"] = round(dev["w"] * factor, 6)
+    return changed
 
 
-def test_script_labels_every_port_on_metal(small, built):
-    plan, _, drawing = built
-    script = layout.render_tcl(plan, drawing)
-    labels = re.findall(r"^label (\S+) c (metal\d)$", script, re.M)
-    assert sorted(name for name, _ in labels) == sorted(small["ports"])
-    assert script.count("port make") == len(small["ports"])
-    assert script.rstrip().endswith("quit -noprompt")
-    assert f"gds write {plan.cell}.gds" in script
-
-
-def test_every_group_has_a_closed_ring(small, built):
-    plan, _, _ = built
-    groups = {d["group"] for d in small["devices"]}
-    rings = {b.name for b in plan.blocks if b.ring is not None}
-    assert rings == groups
-    for block in plan.blocks:
-        if block.ring is None:
-            continue
-        inner = block.ring.grown(-RING_WIDTH)
+# FLOORPLAN TABLE
+def test_table_draws_every_device_at_its_width(sizing, built):
+    lay, _, _ = built
+    drawn: dict[str, float] = {}
+    for block in lay.plan.blocks:
         for finger in block.fingers:
-            assert inner.x0 < finger.box.x0 and finger.box.x1 < inner.x1
-            assert inner.y0 < finger.box.y0 and finger.box.y1 < inner.y1
-        if block.kind == "p":
-            assert block.well.x0 < block.ring.x0 and block.ring.x1 < block.well.x1
-    assert all(b.box.x0 > plan.outer.x0 and b.box.x1 < plan.outer.x1 for b in plan.blocks)
+            if not finger.dummy:
+                drawn[finger.device] = drawn.get(finger.device, 0.0) + finger.variant.key.w
+    for dev in sizing["devices"]:
+        assert drawn[dev["name"]] == pytest.approx(dev["w"] * dev["fingers"]), dev["name"]
+        lengths = {f.variant.key.l for b in lay.plan.blocks for f in b.fingers if f.device == dev["name"]}
+        assert lengths == {dev["l"]}, dev["name"]
+
+
+def test_table_naming_a_device_the_sizing_lacks_is_refused(sizing, variants):
+    broken = copy.deepcopy(sizing)
+    broken["devices"] = [d for d in broken["devices"] if d["name"] not in ("MGB",)]
+    with pytest.raises(LayoutError, match="MGB"):
+        floorplan.compose(broken, variants)
+
+
+def test_device_missing_from_the_table_is_refused(sizing, variants, monkeypatch):
+    table = dict(floorplan.SINGLE_BLOCKS)
+    table["bias_n"] = ("n", "VSS", [(["MB0"], [])])
+    monkeypatch.setattr(floorplan, "SINGLE_BLOCKS", table)
+    with pytest.raises(LayoutError, match="0 of the 1 fingers of MGB"):
+        floorplan.compose(sizing, variants)
+
+
+def test_device_drawn_twice_is_refused(sizing, variants, monkeypatch):
+    table = dict(floorplan.SINGLE_BLOCKS)
+    table["bias_n"] = ("n", "VSS", [(["MGB", "MGB", "MB0"], [])])
+    monkeypatch.setattr(floorplan, "SINGLE_BLOCKS", table)
+    with pytest.raises(LayoutError, match="2 of the 1 fingers of MGB"):
+        floorplan.compose(sizing, variants)
+
+
+def test_unknown_device_shape_is_refused(sizing, variants):
+    broken = copy.deepcopy(sizing)
+    for dev in broken["devices"]:
+        if dev["name"] == "MGB":
+            dev["w"] = 0.43
+    with pytest.raises(KeyError):
+        floorplan.compose(broken, variants)
+
+
+# MIRROR RULES
+def test_partner_map_pairs_both_ways_and_refuses_a_second_partner():
+    nets = floorplan.partner_map()
+    for a, b in floorplan.NET_PARTNERS:
+        assert nets[a] == b and nets[b] == a
+    with pytest.raises(LayoutError, match="two partners"):
+        floorplan.partner_map((("A", "B"), ("B", "C")))
+
+
+def test_every_device_has_one_mirror_image(sizing):
+    devices = normalise(sizing)[2]
+    partners = floorplan.device_partners(devices, floorplan.partner_map())
+    assert partners["MINP"] == "MINN" and partners["MINN"] == "MINP"
+    assert partners["MCL1A"] == "MCL2B" and partners["MCH2A"] == "MCH1B"
+    assert partners["MEQ"] == "MEQ" and partners["MSHI"] == "MSHI"
+    for name, twin in partners.items():
+        assert partners[twin] == name
+
+
+def test_device_without_mirror_image_is_refused(sizing):
+    broken = copy.deepcopy(sizing)
+    for dev in broken["devices"]:
+        if dev["name"] == "MHN":
+            dev["g"] = "DY"  # both hold devices on one side's net
+    with pytest.raises(LayoutError, match="mirror images"):
+        floorplan.device_partners(normalise(broken)[2], floorplan.partner_map())
+
+
+def test_mirrored_blocks_are_mirror_images_finger_for_finger(built):
+    lay, _, _ = built
+    axis = lay.axis
+    fingers = [f for b in lay.plan.blocks if b.name in floorplan.AXIS_BLOCKS or b.name[:-2] in
+               floorplan.PAIR_BLOCKS for f in b.fingers]
+    at = {(f.x, f.y): f for f in fingers}
+    swap = lambda net: lay.nets.get(net, net)  # noqa: E731
+    centred = 0
+    for f in fingers:
+        image = at.get((2 * axis - f.x - f.variant.width, f.y))
+        assert image is not None, f.name
+        if image is f:
+            centred += 1
+            continue
+        if {f.device, image.device} == {"MSHI", "MSHR"}:
+            # the two plate shorts share the axis side by side, each in the other's place
+            continue
+        assert image.device == lay.partners.get(f.device, f.device), f.name
+        assert (image.left, image.right, image.gate) == (swap(f.right), swap(f.left), swap(f.gate)), f.name
+        assert image.sideways != f.sideways
+    assert centred == 1  # MEQ
+
+
+def test_mirrored_pairs_are_routed_as_images(built):
+    lay, routing, _ = built
+    nodes = routing.nodes
+    assert routing.mirrored, "no pair was routed as a mirror image"
+    for a, b in routing.mirrored:
+        image = {(n.layer, n.y, 2 * lay.axis - n.x) for n in (nodes[i] for i in routing.paths[b])}
+        own = [(nodes[i].layer, nodes[i].y, nodes[i].x) for i in routing.paths[a]
+               if abs(nodes[i].x - lay.axis) >= 400]
+        missing = [p for p in own if not any((p[0], p[1], p[2] + d) in image for d in (0, -5, 5))]
+        # what joins the two halves crosses the axis and has no image
+        assert len(missing) <= len(own) // 2, (a, b)
+
+
+# Listed miss: with version 1's floorplan not every matched pair finds mirrored halves
+# (DX and DY interleave in the quad on both sides of the axis and wall each other in, and
+# the gate nets find no way out under the coupling capacitors); those are routed as
+# ordinary nets. doc/comparator.md gives their extracted capacitances.
+@pytest.mark.xfail(strict=True, reason="listed miss: not every matched pair is routed as a mirror image")
+def test_every_matched_pair_is_routed_as_an_image(built):
+    _, routing, _ = built
+    assert sorted(routing.mirrored) == sorted(floorplan.MATCHED_PAIRS)
 
 
 # QUAD
-@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12])
-def test_quad_rows_are_common_centroid(fingers):
-    rows = quad_rows(["A", "B", "C", "D"], fingers)
-    for row in rows:
-        assert len(row) == 2 * fingers
-        for name in "ABCD":
-            assert row.count(name) == fingers // 2
-    for dx, dy in centroid_offsets(list(rows)).values():
-        assert dx == pytest.approx(0) and dy == pytest.approx(0)
-
-
-def test_quad_fingers_centre_on_the_quad(small, variants):
-    devices = [d for d in normalise(small)[2] if d.group == "quad"]
-    block = quad_block(devices, variants, "VSS")
-    centroids = finger_centroids(block)
-    assert sorted(centroids) == sorted(d.name for d in devices)
+def test_quad_is_common_centroid_with_dummies_at_the_row_ends(built):
+    lay, _, _ = built
+    quad = lay.blocks["quad"]
+    centroids = blocks.finger_centroids(quad)
+    assert sorted(centroids) == ["MINN", "MINP", "MREFN", "MREFP"]
     for dx, dy in centroids.values():
         assert abs(dx) <= 5 and abs(dy) <= 5
-    ends = sorted(block.fingers, key=lambda f: (f.y, f.x))
-    assert ends[0].dummy and ends[-1].dummy
+    for y in {f.y for f in quad.fingers}:
+        row = sorted((f for f in quad.fingers if f.y == y), key=lambda f: f.x)
+        assert row[0].dummy and row[-1].dummy
+        assert not any(f.dummy for f in row[1:-1])
 
 
-def test_quad_with_a_narrowed_device_still_centres_in_x(small, variants):
-    devices = [d for d in normalise(small)[2] if d.group == "quad"]
-    first = devices[0]
-    narrow = Dev(first.name, first.model, first.d, first.g, first.s, first.b, 0.5, first.l,
-                 first.fingers, "quad")
-    block = quad_block([narrow] + devices[1:], variants, "VSS")
-    for dx, _ in finger_centroids(block).values():
+def test_quad_with_a_narrowed_device_still_centres_in_x(sizing, variants):
+    lay = floorplan.compose(_narrowed(sizing), variants)
+    for dx, _ in blocks.finger_centroids(lay.blocks["quad"]).values():
         assert abs(dx) <= 5
 
 
-def test_quad_one_finger_off_is_refused(small, variants):
-    devices = [d for d in normalise(small)[2] if d.group == "quad"]
-    odd = [Dev(d.name, d.model, d.d, d.g, d.s, d.b, d.w, d.l, 3, d.group) for d in devices]
-    with pytest.raises(LayoutError, match="even"):
-        quad_block(odd, variants, "VSS")
-    uneven = devices[:3] + [Dev(devices[3].name, devices[3].model, devices[3].d, devices[3].g,
-                                devices[3].s, devices[3].b, devices[3].w, devices[3].l, 6, "quad")]
-    with pytest.raises(LayoutError, match="share"):
-        quad_block(uneven, variants, "VSS")
-    with pytest.raises(LayoutError, match="four"):
-        quad_rows(["A", "B", "C"], 4)
+def test_quad_centroids_of_a_hand_pattern():
+    rows = [["P", "RN", "RP", "N", "P", "RN", "RP", "N"], ["N", "RP", "RN", "P", "N", "RP", "RN", "P"]]
+    for dx, dy in blocks.centroid_offsets(rows).values():
+        assert dx == pytest.approx(0) and dy == pytest.approx(0)
+    lopsided = [["P", "P", "N", "N"], ["P", "P", "N", "N"]]
+    assert blocks.centroid_offsets(lopsided)["P"][0] == pytest.approx(-1.0)
+    assert blocks.centroid_offsets(lopsided)["N"][0] == pytest.approx(1.0)
 
 
-# INPUTS THAT CANNOT BE DRAWN
-def test_group_mixing_nmos_and_pmos_is_refused(small, variants):
-    broken = copy.deepcopy(small)
-    broken["devices"][6]["group"] = "tail"
-    with pytest.raises(LayoutError, match="mixes"):
-        layout.build(broken, variants)
+# RINGS AND AREA
+def test_every_block_has_a_closed_ring_inside_the_outer_ring(built):
+    lay, _, _ = built
+    plan = lay.plan
+    for block in plan.blocks:
+        if block.kind == "cap":
+            continue
+        inner = block.ring.grown(-RING_WIDTH)
+        for finger in block.fingers:
+            assert inner.x0 < finger.box.x0 and finger.box.x1 < inner.x1, finger.name
+            assert inner.y0 < finger.box.y0 and finger.box.y1 < inner.y1, finger.name
+        if block.kind == "p":
+            assert block.well.x0 < block.ring.x0 and block.ring.x1 < block.well.x1
+        assert plan.outer.x0 < block.box.x0 and block.box.x1 < plan.outer.x1, block.name
+        assert plan.outer.y0 < block.box.y0 and block.box.y1 < plan.outer.y1, block.name
 
 
-def test_second_substrate_net_is_refused(small, variants):
-    broken = copy.deepcopy(small)
-    broken["devices"][4]["b"] = "VSUB2"
-    with pytest.raises(LayoutError, match="substrate"):
-        layout.build(broken, variants)
+def test_capacitors_lie_inside_the_outer_ring_without_touching(built):
+    lay, _, _ = built
+    caps = [c for b in lay.plan.blocks for c in b.caps]
+    assert sorted(c.name for c in caps) == ["CBS", "CGR", "CINN", "CINP", "CREFN", "CREFP"]
+    for i, a in enumerate(caps):
+        assert lay.plan.outer.x0 < a.box.x0 and a.box.x1 < lay.plan.outer.x1, a.name
+        for b in caps[i + 1:]:
+            assert not a.box.grown(400).overlaps(b.box), (a.name, b.name)
 
 
-def test_unknown_device_shape_is_refused(small, variants):
-    broken = copy.deepcopy(small)
-    broken["devices"][4]["w"] = 1.01
-    with pytest.raises(LayoutError, match="no generated cell"):
-        layout.build(broken, variants)
+# SCRIPT
+def test_script_draws_every_finger_and_labels_every_port(sizing, built):
+    lay, _, drawing = built
+    script = layout.render_tcl(lay.plan, drawing)
+    made = re.findall(r"^magic::gencell sky130::sky130_fd_pr__(\S+) (\S+) (.*)$", script, re.M)
+    names = [name for _, name, _ in made]
+    assert len(names) == len(set(names))
+    fingers = [f for b in lay.plan.blocks for f in b.fingers]
+    assert len(names) == len(fingers) + len(sizing["capacitors"])
+    assert sum(1 for n in names if n.startswith("DUMMY")) == 4
+    for model, name, args in made:
+        if not model.startswith("cap"):
+            assert "nf 1 " in args and "guard 0" in args, name
+    assert script.count("sideways") >= sum(1 for f in fingers if f.sideways)
+    labels = re.findall(r"^label (\S+) c (metal\d)$", script, re.M)
+    assert sorted(name for name, _ in labels) == sorted(sizing["ports"])
+    assert script.count("port make") == len(sizing["ports"])
+    assert script.rstrip().endswith("quit -noprompt")
 
 
 # MAGIC RUNS
-def test_missing_magic_raises(small, tmp_path, monkeypatch):
-    monkeypatch.setattr(layout_magic, "MAGIC", "magic-not-installed")
+def test_variants_match_the_generators(sizing, tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("Magic is not installed")
+    fresh = layout.probe_variants(sizing, tmp_path)
+    committed = load_variants(VARIANTS)
+    for key, variant in fresh.items():
+        assert committed[key].to_json() == variant.to_json(), key.label()
+
+
+def test_missing_magic_raises(sizing, tmp_path, monkeypatch):
+    monkeypatch.setattr(magic, "MAGIC", "magic-not-installed")
     with pytest.raises(LayoutError, match="not installed"):
-        layout.write_layout(small, tmp_path)
+        layout.write_layout(sizing, tmp_path)
 
 
 def test_tcl_error_raises_with_the_log(tmp_path):
     script = tmp_path / "broken.tcl"
     script.write_text("no_such_command 1 2\nputs stdout DONE\nquit -noprompt\n")
     with pytest.raises(LayoutError, match="no_such_command"):
-        layout_magic.run_magic(script, tmp_path, "DONE")
+        magic.run_magic(script, tmp_path, "DONE")
 
 
 def test_script_that_stops_early_raises(tmp_path):
     script = tmp_path / "early.tcl"
     script.write_text("quit -noprompt\nputs stdout DONE\n")
     with pytest.raises(LayoutError, match="failed"):
-        layout_magic.run_magic(script, tmp_path, "DONE")
+        magic.run_magic(script, tmp_path, "DONE")
 
 
 def test_time_out_raises(tmp_path):
     script = tmp_path / "slow.tcl"
     script.write_text("after 20000\nputs stdout DONE\nquit -noprompt\n")
     with pytest.raises(LayoutError, match="longer than"):
-        layout_magic.run_magic(script, tmp_path, "DONE", timeout=1)
+        magic.run_magic(script, tmp_path, "DONE", timeout=1)
 
 
-def test_missing_gds_raises(small, variants, tmp_path, monkeypatch):
+def test_missing_gds_raises(sizing, variants, built, tmp_path, monkeypatch):
     monkeypatch.setattr(layout, "probe_variants", lambda sizing, folder: variants)
+    monkeypatch.setattr(layout, "build", lambda sizing, variants: built)
     monkeypatch.setattr(layout, "render_tcl",
                         lambda plan, drawing: f"puts stdout {layout.DONE}\nquit -noprompt\n")
     with pytest.raises(LayoutError, match="did not write"):
-        layout.write_layout(small, tmp_path)
+        layout.write_layout(sizing, tmp_path)

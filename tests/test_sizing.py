@@ -152,7 +152,7 @@ def test_good_sizing_passes_layout(tmp_path, stub_layout, capsys, case):
 
 def test_layout_default_out_dir(tmp_path, stub_layout, monkeypatch):
     (tmp_path / "designs").mkdir()
-    shutil.copy(CASES / "sizing_tiny.json", tmp_path / "designs" / "tiny_v0.json")
+    shutil.copy(CASES / "sizing_tiny.json", tmp_path / "designs" / "tiny_v1.json")
     monkeypatch.chdir(tmp_path)
     assert cli.main(["layout", "tiny"]) == 0
     assert Path(stub_layout.calls[0][1]) == Path("build/tiny")

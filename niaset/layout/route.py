@@ -3,8 +3,8 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
-from niaset.layout_geometry import LayoutError, Rect
-from niaset.layout_place import (RING_WIDTH, ROW, VIA1_HALF, Plan, extension,
+from niaset.layout.geometry import LayoutError, Rect
+from niaset.layout.blocks import (RING_WIDTH, ROW, VIA1_HALF, Plan, extension,
                                  strip_offsets)
 
 # Pads and wires, half sizes in nm, as the Magic contact types need them.
@@ -28,6 +28,7 @@ PRES_GROWTH = 2.0
 RESERVED_COST = 4000
 MAX_PASSES = 32
 RIPUP_LIMIT = 400
+MIRROR_MARGIN = 400  # a mirrored half keeps this far from the axis, so that it clears its image
 
 
 @dataclass
@@ -59,6 +60,7 @@ class Routing:
     edges: dict[str, set[tuple[int, int]]] = field(default_factory=dict)
     terminals: list[Terminal] = field(default_factory=list)
     passes: int = 0
+    mirrored: list[tuple[str, str]] = field(default_factory=list)
 
 
 class Graph:
@@ -305,6 +307,12 @@ class Router:
         self.edges: dict[str, set[tuple[int, int]]] = {}
         self.pres_fac = 0.5
         self.hard = False
+        self.halves: dict[str, list[set[int]]] = {}  # fixed mirrored trees of a pair's nets
+        self.fixed_edges: dict[str, set[tuple[int, int]]] = {}
+        self.limit = None  # while routing a half: the nodes it may use
+        self.twin_net = ""  # while routing a half: the partner whose mirror image must be free
+        self.mirror_of: list[int] = []
+        self.mirrored: list[tuple[str, str]] = []  # pairs drawn as mirror images
 
     def occupy(self, net: str, nodes: set[int], sign: int) -> None:
         for n in nodes:
@@ -322,6 +330,22 @@ class Router:
         return len(set(others)) if others else 0
 
     def node_cost(self, net: str, n: int) -> float:
+        if self.limit is not None:
+            if not self.limit(n) or self._near_foreign_pin(net, n):
+                return float("inf")
+            twin = self.mirror_of[n]
+            if twin < 0 or self._near_foreign_pin(self.twin_net, twin):
+                return float("inf")
+            return self._cost(net, n) + self._cost(self.twin_net, twin)
+        return self._cost(net, n)
+
+    def _near_foreign_pin(self, net: str, n: int) -> bool:
+        """A mirrored half keeps off other nets' pins, so that it never walls them in."""
+        owners = {self.pin_owner[n]} | {self.pin_owner[m] for m in self.graph.near[n]}
+        # except beside its own pins, where it has to come and go
+        return net not in owners and bool(owners - {""})
+
+    def _cost(self, net: str, n: int) -> float:
         cost = 1.0 + self.history[n]
         pres = self.pressure(net, n)
         if self.hard and pres:
@@ -332,6 +356,11 @@ class Router:
 
     def route_net(self, net: str) -> bool:
         terminals = [t for t in self.nets[net] if t.nodes]
+        if net in self.halves:
+            # the mirrored halves are fixed; only what joins them is routed here
+            held = set().union(*self.halves[net])
+            terminals = [t for t in terminals if not held.intersection(t.nodes)]
+            terminals += [Terminal(net, f"{net}.half{i}", sorted(h)) for i, h in enumerate(self.halves[net]) if h]
         if len(terminals) < 2:
             # a lone terminal still gets its via, for the port label; take the freest spot
             spots = [n for t in terminals for n in t.nodes
@@ -467,6 +496,92 @@ class Router:
                     found[net] = found.get(net, 0) + 1
         return found
 
+    # MIRRORED PAIRS
+    def mirror_pairs(self, pairs, axis: int, partner: dict[str, str], margin: int = MIRROR_MARGIN) -> None:
+        """Route each pair's net on either side of the axis and draw its partner as the mirror
+        image, node for node; only the wires that join the two halves of a net are left to
+        the negotiation, and they cross the axis. The halves are routed one pair at a time
+        around what is already there; a pair whose half finds no way is routed like any
+        other net, and ``mirrored`` lists the pairs that were drawn as images."""
+        nodes = self.graph.nodes
+        where: dict[tuple, dict[int, int]] = {}
+        for i, node in enumerate(nodes):
+            where.setdefault((node.layer, node.y, node.kind, node.owner), {})[node.x] = i
+        self.mirror_of = []
+        for node in nodes:
+            owner = partner.get(node.owner, node.owner)
+            row = where.get((node.layer, node.y, node.kind, owner), {})
+            x = 2 * axis - node.x
+            # a strip's centre rounds down on either side, so an image may lie 5 nm off
+            found = [row[x + d] for d in (0, -5, 5) if x + d in row]
+            self.mirror_of.append(found[0] if found else -1)
+        self.mirrored = []
+        for a, b in pairs:
+            placed = []
+            for side, inside in ((0, lambda n: nodes[n].x <= axis - margin),
+                                 (1, lambda n: nodes[n].x >= axis + margin)):
+                half = self._mirror_half(a, b, inside)
+                if half is None:
+                    break
+                placed.append((side, half))
+            else:
+                self.mirrored.append((a, b))
+                for net in (a, b):
+                    self.halves[net] = [set(), set()]
+                    self.fixed_edges[net] = set()
+                for side, (tree, edges, image, image_edges) in placed:
+                    self.halves[a][side] |= tree
+                    self.halves[b][1 - side] |= image
+                    self.fixed_edges[a] |= edges
+                    self.fixed_edges[b] |= image_edges
+                continue
+            # one half would not go: the pair is left to the negotiation like any other net
+            for _, (tree, _, image, _) in placed:
+                self.occupy(a, tree, -1)
+                self.occupy(b, image, -1)
+
+    def _mirror_half(self, a: str, b: str, inside):
+        """Net a's tree over its terminals that lie wholly on one side, and its image for b."""
+        terminals = [t for t in self.nets.get(a, []) if t.nodes and all(inside(n) for n in t.nodes)]
+        if not terminals:
+            return set(), set(), set(), set()
+        self.limit, self.twin_net = inside, b
+        self.hard = True
+        saved = self.nets[a]
+        try:
+            self.nets[a] = terminals
+            placed = self._route_plain(a)
+        finally:
+            self.nets[a] = saved
+            self.limit, self.twin_net = None, ""
+            self.hard = False
+        if not placed:
+            self.paths.pop(a, None)
+            self.edges.pop(a, None)
+            return None
+        tree, edges = self.paths.pop(a), self.edges.pop(a)
+        image = {self.mirror_of[n] for n in tree}
+        image_edges = {tuple(sorted((self.mirror_of[x], self.mirror_of[y]))) for x, y in edges}
+        self.occupy(a, tree, +1)
+        self.occupy(b, image, +1)
+        return tree, edges, image, image_edges
+
+    def _route_plain(self, net: str) -> bool:
+        halves = self.halves.pop(net, None)
+        try:
+            return self.route_net(net)
+        finally:
+            if halves is not None:
+                self.halves[net] = halves
+
+    def merged(self) -> tuple[dict[str, set[int]], dict[str, set[tuple[int, int]]]]:
+        paths = {net: set(p) for net, p in self.paths.items()}
+        edges = {net: set(e) for net, e in self.edges.items()}
+        for net, halves in self.halves.items():
+            paths.setdefault(net, set()).update(*halves)
+            edges.setdefault(net, set()).update(self.fixed_edges[net])
+        return paths, edges
+
     def run(self) -> int:
         order = sorted(self.nets, key=lambda net: (-len(self.nets[net]), net))
         for net in order:
@@ -532,6 +647,7 @@ class Router:
                 self.occupy(victim, self.paths[victim], -1)
                 self.paths[victim], self.edges[victim] = set(), set()
                 queue.append(victim)
+        self.left_over = (list(queue), tries)
         return not queue and not self.conflicts()
 
     def _place(self, net: str) -> bool:
@@ -541,9 +657,16 @@ class Router:
         return True
 
 
-def route(plan: Plan, reserve: int = RESERVED_COST) -> Routing:
-    """Route every net; ``reserve`` is what crossing another net's via spot costs."""
+def route(plan: Plan, reserve: int = RESERVED_COST, mirror=None, pairs=()) -> Routing:
+    """Route every net; ``reserve`` is what crossing another net's via spot costs.
+
+    ``mirror`` (the floorplan's Layout) gives the axis and the partner nets, and
+    ``pairs`` the pairs to be drawn as mirror images about it first.
+    """
     graph, terminals = build_graph(plan)
     router = Router(graph, terminals, reserve)
+    if mirror is not None and pairs:
+        router.mirror_pairs(pairs, mirror.axis, mirror.nets)
     passes = router.run()
-    return Routing(graph.nodes, router.paths, router.edges, terminals, passes)
+    paths, edges = router.merged()
+    return Routing(graph.nodes, paths, edges, terminals, passes, list(router.mirrored))

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from niaset import kit
-from niaset.layout_geometry import LayoutError
+from niaset.layout.geometry import LayoutError
 
 MAGIC = "magic"
 TIMEOUT_S = 900

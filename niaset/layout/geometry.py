@@ -173,9 +173,10 @@ class Variant:
 
 # Magic's contact types carry the layers they join.
 CONDUCTORS = {
-    "diff": ("ndiff", "pdiff", "ndiffc", "pdiffc"),
-    "poly": ("poly", "polycont", "nmos", "pmos", "nmoslvt", "pmoslvt"),
-    "li": ("locali", "ndiffc", "pdiffc", "polycont", "viali"),
+    "diff": ("ndiff", "pdiff", "ndiffc", "pdiffc", "mvndiff", "mvndiffc"),
+    "mvdiff": ("mvndiff", "mvndiffc"),
+    "poly": ("poly", "polycont", "nmos", "pmos", "nmoslvt", "pmoslvt", "nnmos"),
+    "li": ("locali", "ndiffc", "pdiffc", "mvndiffc", "polycont", "viali"),
     "m1": ("metal1", "viali"),
     "m3": ("metal3", "via3"),
     "m4": ("metal4", "via3", "mimcapcontact"),

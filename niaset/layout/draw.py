@@ -1,17 +1,13 @@
+"""Every shape the Magic script paints, and the script itself."""
 from __future__ import annotations
 
-import os
 from collections import defaultdict
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from niaset.layout_geometry import GRID, LayoutError, Rect, probe_script, read_probe, save_variants
-from niaset.layout_magic import TIMEOUT_S, run_magic
-from niaset.layout_place import (RING_WIDTH, ROW, SPREAD_STEP, VIA1_HALF, VIA1_LONG, Plan, normalise,
-                                 plan_layout, variant_keys)
-from niaset.layout_route import (M2_HALF, M3_HALF, M4_HALF, SPACE, VIA2_HALF, VIA2_M2_LONG,
-                                 VIA2_M3_HALF, VIA3_HALF, VIA3_M3_LONG, VIA3_M4_HALF, Routing, route)
+from niaset.layout.blocks import RING_WIDTH, ROW, VIA1_HALF, VIA1_LONG, Plan
+from niaset.layout.geometry import GRID, LayoutError, Rect
+from niaset.layout.route import (M2_HALF, M3_HALF, M4_HALF, SPACE, VIA2_HALF, VIA2_M2_LONG,
+                                 VIA2_M3_HALF, VIA3_HALF, VIA3_M3_LONG, VIA3_M4_HALF, Routing)
 
 DONE = "LAYOUT-DONE"
 
@@ -199,9 +195,12 @@ def render_tcl(plan: Plan, drawing: Drawing) -> str:
             lines.append(_box(finger.x, finger.y, finger.x, finger.y))
             lines.append(f"magic::gencell sky130::sky130_fd_pr__{key.model} {finger.name} "
                          f"{key.gencell_args()}")
-            if finger.upsidedown:
+            if finger.upsidedown or finger.sideways:
                 lines.append(f"select cell {finger.name}")
-                lines.append("upsidedown")
+                if finger.upsidedown:
+                    lines.append("upsidedown")
+                if finger.sideways:
+                    lines.append("sideways")
                 lines.append("select clear")
         for cap in block.caps:
             key = cap.variant.key
@@ -224,91 +223,3 @@ def render_tcl(plan: Plan, drawing: Drawing) -> str:
     lines += ["select top cell", "writeall force", f"gds write {plan.cell}.gds",
               f"puts stdout {DONE}", "quit -noprompt"]
     return "\n".join(lines) + "\n"
-
-
-# (gap widening in steps, cost of crossing a via spot) of the floorplans tried side by side
-ATTEMPTS = ((0, 4000), (0, 1000), (1, 4000), (1, 1000), (2, 4000), (2, 1000), (4, 4000), (6, 4000))
-
-
-def _attempt(job) -> tuple[int, Plan, Routing | None, str]:
-    sizing, variants, spread, reserve = job
-    plan = plan_layout(sizing, variants, spread=spread)
-    try:
-        return spread, plan, route(plan, reserve), ""
-    except LayoutError as exc:
-        return spread, plan, None, (f"gaps {spread * SPREAD_STEP} nm wider, "
-                                    f"via spot cost {reserve}: {exc}")
-
-
-def build(sizing, variants: dict, workers: int | None = None) -> tuple[Plan, Routing, Drawing]:
-    """Place, route and collect every painted shape; no tool runs here.
-
-    The router does not settle on every floorplan, so several floorplans,
-    with gaps widened step by step, are routed side by side and the smallest
-    one that settles is kept.
-    """
-    normalise(sizing)
-    jobs = [(sizing, variants, spread, reserve) for spread, reserve in ATTEMPTS]
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
-    if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            results = list(pool.map(_attempt, jobs))
-    else:
-        results = [_attempt(job) for job in jobs]
-    routed = [r for r in results if r[2] is not None]
-    if not routed:
-        raise LayoutError("no floorplan could be routed:\n" + "\n".join(r[3] for r in results))
-    spread, plan, routing, _ = min(routed, key=lambda r: (r[1].area_um2, r[0]))
-    plan.spread = spread
-    drawing = Drawing()
-    for block in plan.blocks:
-        if block.well is not None:
-            drawing.add("nwell", block.well)
-        if block.ring is not None:
-            draw_ring(drawing, block.ring, block.kind)
-        for tie in block.ties:
-            drawing.add("m1", tie)
-    draw_ring(drawing, plan.outer, "n")
-    metal = draw_routes(drawing, routing)
-    place_labels(drawing, plan, metal)
-    return plan, routing, drawing
-
-
-def _clear_views(folder: Path) -> None:
-    for path in list(folder.glob("*.mag")) + list(folder.glob("*.gds")):
-        path.unlink()
-
-
-def probe_variants(sizing, folder: Path) -> dict:
-    _, _, devices, caps = normalise(sizing)
-    keys = variant_keys(devices, caps)
-    folder.mkdir(parents=True, exist_ok=True)
-    _clear_views(folder)
-    script = folder / "probe.tcl"
-    script.write_text(probe_script(keys))
-    run_magic(script, folder, "PROBE-DONE")
-    variants = read_probe(folder, keys)
-    save_variants(variants, folder / "variants.json")
-    return variants
-
-
-def write_layout(sizing, out_dir: Path, timeout: float = TIMEOUT_S) -> Path:
-    """Draw the sizing in Magic; returns out_dir/CELL.gds."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    variants = probe_variants(sizing, out_dir / "probe")
-    plan, routing, drawing = build(sizing, variants)
-    # Magic's load would read a view left by an earlier run instead of starting afresh
-    _clear_views(out_dir)
-    script = out_dir / f"{plan.cell}.tcl"
-    script.write_text(render_tcl(plan, drawing))
-    run_magic(script, out_dir, DONE, timeout=timeout)
-    gds = out_dir / f"{plan.cell}.gds"
-    for path in (gds, out_dir / f"{plan.cell}.mag"):
-        if not path.is_file() or path.stat().st_size == 0:
-            raise LayoutError(f"Magic did not write {path}")
-    (out_dir / "summary.txt").write_text(
-        f"area_um2 {plan.area_um2:.1f}\nwidth_um {plan.outer.width / 1000:.3f}\n"
-        f"height_um {plan.outer.height / 1000:.3f}\nrouting_passes {routing.passes}\n"
-        f"gap_widening_nm {plan.spread * SPREAD_STEP}\n")
-    return gds
