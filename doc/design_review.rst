@@ -16,7 +16,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - Pairs on a shared tail at a 0.6 V gate common mode are fully steered at ±375 mV, and at ``ss_lv_cold`` the tail has no headroom.
      - blocks the design
      - Inputs reach the pairs through coupling capacitors. In version 1 the outer plates of each pair are shorted at compare, so neither common mode reaches the quad in the first order, and the gate sides reset to ``GR`` (about 1 V) rather than to a replica ``VCMI`` (see C4). Version 1 decides with the right sense at ±375 mV at every corner. The common-mode row is still open (V1).
-     - ``offset`` at ±375 mV and ``cm`` at all seven corners, on the schematic in ``signoff run``; after extraction in the layout issue
+     - ``offset`` at ±375 mV and ``cm`` at all seven corners in ``signoff run``, after extraction since version 1 is drawn (figures of both netlists in ``doc/comparator.md``)
    * - R2
      - A preamplifier whose gates sit on the 200 fF node kicks it by 31 to 93 mV.
      - breaks a binding row
@@ -45,7 +45,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - R7
      - Views read from a report that every sign-off run empties.
      - breaks CI
-     - Views come from the sizing file and Magic only. Not built yet (later issue).
+     - Views come from the sizing file and Magic only. The LEF is written by ``niaset views comparator`` from the drawn layout, with no sign-off report read; the symbol, the Verilog-A model and the datasheet are not built yet (later issue).
      - ``rebuilt`` in ``signoff run``, later issue
    * - R8
      - CI ran only the comparator's configuration.
@@ -100,8 +100,8 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - N4
      - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.67 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
      - breaks every binding row after extraction
-     - Version 1 has no latch clock chain: the hold devices' release is the latch's enable, so ``CLKB`` is the only internal clock net that the decision waits on. Version 1 is not drawn yet, and the four gate nodes still need matched routing. Open until the layout issue.
-     - every row of ``signoff run`` after extraction, in the layout issue
+     - Version 1 has no latch clock chain: the hold devices' release is the latch's enable, so ``CLKB`` is the only internal clock net that the decision waits on. Version 1 is drawn from a floorplan table with mirrored blocks, and the gate nets ``GINP``/``GINN`` and ``GREFP``/``GREFN`` are routed as mirror images (26.45/26.41 and 28.09/27.26 fF). After extraction the decision still stalls at the ss corners, from the wiring on ``DX``/``DY`` and ``LP``/``LN``, and unequal couplings among the plate and gate nets give -25 to +2 mV of systematic offset at tt. Still open.
+     - every row of ``signoff run`` after extraction; the pair capacitances from ``niaset.netcap`` in ``doc/comparator.md``
    * - V1
      - ``cm`` at the ±375 mV levels with the input at 0.5 or 0.7 V. With gate sampling each pair carries a 100 mV imbalance at threshold, and pairs 375 mV apart with different source voltages and body effect do not cancel it (+84/-65 mV at tt in the reviewer's probe).
      - blocks the design
@@ -126,7 +126,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - The lift forms the quad's channels while ``DX``/``DY`` float, so ``DX`` rises to 1.74 V at ``ff_hv_cold``.
      - degrades
      - In B the plate transfer comes while the precharge still holds ``DX`` and ``DY``, and an equaliser ties them together until ``PCH`` rises. In version 1 ``DX`` and ``DY`` peak at 1.258 V at ``ff_hv_cold``. A pMOS clamp on the booster node ``GS`` brings the highest voltage across a 1.8 V device from 1.93 V to 1.784 V.
-     - ``device_voltage`` row of ``signoff/comparator.toml`` (``benches/stress.sp`` with ``niaset.device_voltage``), printed but not gating until version 1 is drawn
+     - ``device_voltage`` row of ``signoff/comparator.toml`` (``benches/stress.sp`` with ``niaset.device_voltage``), gating after extraction: 1.385 V at ``ff_hv_cold``
    * - S1
      - The two cut devices of a tail stacked in opposite order in the two tails load ``DX`` and ``DY`` differently once the pairs sit at different levels, so the threshold moved in proportion to the level (-17.7, -51.5 and -92.9 mV at +75, +225 and +375 mV, tt).
      - breaks a binding row

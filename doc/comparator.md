@@ -2,7 +2,7 @@
 
 The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 1 is signed off on its schematic only, because it is not drawn yet. It decides with the right sense at every level and corner and meets the systematic-offset row, but it misses every other binding row on the schematic. The figures are below, the open items stand in `signoff/pending`, and every attempt made on the rows is recorded with its figures.
+Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. On the schematic it decides with the right sense at every level and corner and meets the systematic-offset row; after extraction it meets only the device-voltage row, and every other binding row is open, with its figure and cause in `signoff/pending`. The layout, the figures of both netlists and every attempt made on the rows are below.
 
 ## Ports
 
@@ -59,7 +59,7 @@ The sum lies 4.1 uA (1.4 %) above the testbench, which applies the low MIM corne
 
 ## Figures on the schematic
 
-Each figure comes from `bash .ci/run` on a clean clone of commit 821e6ef, whose `signoff run signoff/comparator.toml` runs every testbench on the schematic because the cell has no layout, with 40 samples for `offset_mc`. The run on commit fb44a28 gave the same figures. Every testbench runs two clock cycles with the same inputs and judges the second.
+These figures are those of the schematic before the layout. Each comes from `bash .ci/run` on a clean clone of commit 821e6ef, whose `signoff run signoff/comparator.toml` runs every testbench on the schematic because the cell has no layout, with 40 samples for `offset_mc`. The run on commit fb44a28 gave the same figures. Every testbench runs two clock cycles with the same inputs and judges the second.
 
 | Corner | `offset` (mV) | `cm`, largest shift (mV) | `kickback` (mV) | Hold from 0.3 ns after `CLK` (mV) | `current` (uA) |
 |---|---|---|---|---|---|
@@ -81,6 +81,79 @@ Each figure comes from `bash .ci/run` on a clean clone of commit 821e6ef, whose 
 The `device_voltage` row is printed by every sign-off run but gates nothing until version 1 is drawn, because a gating row would also need its extracted item in `signoff/pending`. A `cm` value is missing where the threshold at 0.5 or 0.7 V moves by more than the ±20 mV search window from the one at 0.6 V, which happens at ±225 and ±375 mV. Where the delay is measured, the `DX`/`DY` common mode stops at 0.63 to 0.64 V (`ss_lv_cold`) and 0.54 to 0.55 V (`ss_lv_hot`) and falls by 11 to 35 mV over the last 0.5 ns, so the cut holds both nodes above the quad's triode edge. The targets that this schematic was sized against (1.05 ns, 5 mV sigma, ±2 mV systematic, ±1.5 mV common mode, 3 mV kickback, 120 uA) leave room for extraction, and only the systematic offset meets its target.
 
 The delay testbench was checked once against a waveform dump on version 0, the current testbench against a separate integration of one run, and the kickback testbench against a plot of one case (`doc/comparator.md` at commit b154de1). The common-mode and delay searches and the larger-input pick of the kickback testbench are tested on a behavioural comparator in `tests/test_benches.py`, with a known shift of either sign, both window edges, swapped outputs, and unequal kicks in both orders.
+
+## Layout
+
+`niaset layout comparator` writes a Magic script that places every finger with the kit's device generators (`nf 1`, no guard ring of the generator's), draws the rings, wells, wiring and port labels itself, and writes `build/comparator/comparator.gds`. The code is `niaset/layout/`: `floorplan.py` (the table and the mirror rules), `blocks.py` (fingers, bands and rings), `route.py` (wiring), `draw.py` (shapes and the script) and `magic.py`.
+
+### Floorplan
+
+The table in `niaset/layout/floorplan.py` lists every block with its bands and every row of blocks, top to bottom. The axis is the quad's centre line.
+
+| Row | On the axis | Mirrored pairs, outward | Not mirrored (left, right) |
+|---|---|---|---|
+| top | `latch_p`: second-stage tail 2/0.35 x8, cross-coupled pMOS (each folded into two 6 um fingers), precharge and equaliser | gate resets (8 um folded into two), then buffer pMOS over the switch pMOS | clock pMOS; `GR` bias pMOS |
+| middle | `natives`: the native cross-coupled pair, both plate shorts | hold devices and latch resets, switch nMOS, buffer nMOS | clock nMOS; `IBIAS` diode and `GR` mirror nMOS, booster pMOS in their own n-well on `BS` |
+| bottom | `quad` | tails (5 bands: four of five 1/1 fingers, one of keeper, tail switch and cut devices) | |
+
+- The quad has two rows of ten fingers: a dummy, then `INP REFN REFP INN` left of the axis and their mirror image `INP REFN REFP INN` right of it, and the second row with every device exchanged for its partner (`INN REFP REFN INP`). Every device's centroid lies on the quad's centre, each row ends in a dummy on `VSS`, and the gate contacts of both rows face a channel of four extra tracks between them.
+- A pair block is drawn left of the axis and mirrored to the right with every device replaced by its partner (`MTA` by `MTB`, `MCL1A` by `MCL2B`, `MCH2A` by `MCH1B`). `device_partners` finds each partner from the nets, and `tests/test_layout.py` checks finger by finger that every mirrored finger sits at the mirror position with its partner's nets.
+- The four coupling capacitors are one array of two columns mirrored about the axis (`CINP` over `CREFP` on the left, `CINN` over `CREFN` on the right), lying over the tails; the booster capacitor lies over the clock pMOS and `CGR` over the `GR` bias. The two plate shorts share the axis side by side, so each stands in the other's mirror place.
+- Each nMOS block sits in a closed p+ ring on `VSS`, each pMOS block in its own n-well with an n+ ring on its body net, and one p+ ring closes around the whole cell. The version 1 switches keep their bodies on `VSS` and `VDD` (transmission gates), so no isolated p-well is drawn: the plan's isolated p-wells belonged to switches with their bodies on the input.
+
+### Wiring and mirrored nets
+
+The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none; the nominal sizing settles at the first try in 17 passes. `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN`, `OUTP`/`OUTN`, `PINP`/`PINN` and `KA1`/`KB2` are drawn as mirror images. `DX` and `DY` are not: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). Nor are `PREFP` and `PREFN`, whose short sits off the axis beside the input short. The clock nets were tried as their own mirror images too, and no routing settled.
+
+Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on the tree of the landing commit. The sum over all nets, 584.0 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
+
+| Pair | Net (fF) | Partner (fF) | Difference | Mirrored |
+|---|---|---|---|---|
+| `GINP` / `GINN` | 26.45 | 26.41 | 0.14 % | yes |
+| `GREFP` / `GREFN` | 28.09 | 27.26 | 2.93 % | yes |
+| `DX` / `DY` | 45.68 | 46.36 | 1.47 % | no |
+| `LP` / `LN` | 18.52 | 18.73 | 1.12 % | yes |
+| `OUTP` / `OUTN` | 4.18 | 4.67 | 10.5 % | yes |
+| `PINP` / `PINN` | 29.28 | 30.45 | 3.86 % | yes |
+| `PREFP` / `PREFN` | 31.83 | 31.66 | 0.54 % | no |
+| `SA` / `SB` | 44.69 | 39.66 | 11.3 % | no |
+
+`GREFP`/`GREFN` and `OUTP`/`OUTN` miss the 2 % of the issue although their own wires are mirror images: the difference is in what lies beside them, the supply rings and the clock nets, which are not mirrored. `OUTP` couples 1.41 fF to `VDD` and `OUTN` 1.82 fF.
+
+### Area
+
+The cell measures 62.3 um by 47.0 um, 2948.6 um2 as `signoff run` gives it (`comparator.area_um2`), against the 1500 um2 row. Every finger is its own generated cell, so the forty 1/1 tail fingers stand at a 2.2 um pitch (two blocks of 155 um2) and the quad with its dummies and channel takes 353 um2. The clock and bias blocks, which are not mirrored, stand at both ends of the top rows and set the width, while the corners beside the tails stay empty. Fingers that share their diffusion and a tighter table are the way to the row; the area row stays open.
+
+### Extraction and the simulated netlist
+
+- Sign-off extracts capacitance only (`parasitics = "c"`). With `"rc"` the extraction runs and LVS passes, but on the first floorplan of this issue (2726 um2) Magic's netlist held 7753 resistors, 2753 of them above 1 MOhm, in meshes over nets such as `IBIAS` and `VDD`, and `signoff sim` of the `current` testbench at tt had not finished after 26.5 minutes of processor time, against 67 s with `"c"`. That puts the whole run far past the 60-minute CI limit on two cores, so `"c"` is kept, as the README says.
+- The testbenches simulate `build/extracted/comparator_merged.spice` (`extracted` in `signoff/comparator.toml`): Magic's netlist with the parallel fingers of each device joined into one instance `m=N mult=N` by `python3 -m niaset.fingers` (148 fingers into 74 devices), every wiring capacitance kept. It runs about twice as fast: `signoff sim` of `offset` at tt took 51.8 s against 93.7 s on Magic's own netlist, and `kickback` at tt 126 s against 230 s. The kickback agrees (30.58 against 30.56 mV), but the `offset` thresholds at tt differ by up to 5.8 mV (-25.4 to +1.7 mV joined, -19.6 to +3.6 mV on Magic's own). With the latch stalling near threshold after extraction (see the delay below), the threshold is set by small transient imbalances, so both netlists carry that uncertainty; it is an open finding, not a check.
+
+### Figures after extraction
+
+From `signoff run signoff/comparator.toml -j 8` on the tree of the landing commit, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`.
+
+| Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
+|---|---|---|---|---|---|
+| `tt` | -25.4 -19.4 -16.2 -19.0 -6.0 +1.7 | 1 | 30.6 | 1.67 | 283 to 293 |
+| `ss_lv_cold` | -88.7 -34.4 -17.8 -57.1 -19.7 -4.1 | 3 | 31.8 | 1.69 | 226 to 227 |
+| `ss_lv_hot` | -25.4 -24.0 -22.2 -17.6 -9.7 -1.6 | 4 | 33.2 | 1.25 | 282 to 285 |
+| `ff_hv_cold` | -14.2 -12.4 -14.2 -7.9 +1.2 +6.9 | 3 | 35.0 | 1.45 | 295 to 302 |
+| `ff_hv_hot` | -12.6 -16.4 -18.6 -7.4 -1.9 +3.1 | 5 | 38.2 | 1.80 | 401 to 419 |
+| `sf_lv_cold` | none -117.2 -31.1 -134.9 -52.5 -16.2 | 1 | 34.4 | 1.26 | 225 to 226 |
+| `fs_hv_hot` | -17.2 -18.1 -8.6 -12.7 -6.5 -1.9 | 8 | 47.6 | 2.68 | 423 to 445 |
+| Limit | ±5 | ±3 | 5 | none | 150 |
+
+| Row | After extraction | Limit |
+|---|---|---|
+| `offset_sigma_*`, 40 samples at tt | 2 to 15 samples without a value at five levels (offset beyond the ±50 mV search window); 21.42 mV at -375 mV | 6 mV |
+| `decision_delay` | no decision within the compare phase at ±1 mV about the threshold at `ss_lv_cold` and `ss_lv_hot`: the outputs stall at 0.1 to 0.6 V | 1.2 ns |
+| `device_voltage` (`ff_hv_cold`) | 1.385 V, met; it gates from this issue on | 1.8 V |
+| `area` | 2948.6 um2 | 1500 um2 |
+
+- Systematic offset. Three scratch netlists (kept in no file) with wiring capacitors removed, `signoff sim ... offset --corner tt` each: without the capacitors that touch the clock nets the thresholds at tt lie at -11.6 to +6.5 mV, without those that touch the gate and plate nets at -2.9 to 0.0 mV, and without only the couplings among the gate, plate and input nets (keeping their capacitance to everything else) at -2.9 to 0.0 mV as well. So the offset comes from unequal couplings among the four gate nets, the four plate nets and the inputs; the largest is `PINP` to `PREFP` at 2.33 fF against `PINN` to `PREFN` at 1.32 fF, because the reference plates are not mirror images. Stacking the two shorts on the axis, so that both plate pairs can be mirrored, let `PREFP`/`PREFN` mirror but left the negotiation unsettled (scratch run, not kept).
+- Delay. The wiring on `DX`/`DY` (46 fF each) and on `LP`/`LN` (19 fF) slows the preamplifier and the second stage that already took 1.478 ns on the schematic at `ss_lv_hot`; the cut still stops `DX`/`DY` at 0.63 V (`ss_lv_cold`) and 0.55 V (`ss_lv_hot`).
+- The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.
 
 ## Attempts
 
@@ -174,4 +247,4 @@ Three terms add up on the held node in front end B. The native shorts, with thei
 
 ## Version 0
 
-Version 0 (`designs/comparator_v0.json`) moved the outer plates from the inputs to `VCM` at compare and used a StrongARM latch on a six-inverter delay. It made no decision at `ss_lv_cold`, its offset sigma was 13 to 15 mV, and after extraction its latch clock lagged by 1.7 ns. Its figures, causes and latch attempts are in this note at commit b154de1. The layout generator (`niaset layout comparator`) still draws version 0 until version 1 is drawn.
+Version 0 (`designs/comparator_v0.json`) moved the outer plates from the inputs to `VCM` at compare and used a StrongARM latch on a six-inverter delay. It made no decision at `ss_lv_cold`, its offset sigma was 13 to 15 mV, and after extraction its latch clock lagged by 1.7 ns. Its figures, causes and latch attempts are in this note at commit b154de1. The layout generator of this version draws version 1 only; the version 0 layout is at that commit.
