@@ -186,7 +186,7 @@ def test_quad_with_a_narrowed_device_still_centres_in_x(sizing, variants):
         assert abs(dx) <= 5
 
 
-def test_quad_centroids_of_a_hand_pattern():
+def test_quad_centroids_of_a_written_pattern():
     rows = [["P", "RN", "RP", "N", "P", "RN", "RP", "N"], ["N", "RP", "RN", "P", "N", "RP", "RN", "P"]]
     for dx, dy in blocks.centroid_offsets(rows).values():
         assert dx == pytest.approx(0) and dy == pytest.approx(0)

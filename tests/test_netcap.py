@@ -1,4 +1,4 @@
-"""Wiring capacitance per net, against totals worked out by hand on tests/cases/netcap_small.spice."""
+"""Wiring capacitance per net, against totals worked out line by line from tests/cases/netcap_small.spice."""
 from __future__ import annotations
 
 import pytest
@@ -11,7 +11,7 @@ SMALL = CASES / "netcap_small.spice"
 
 def test_totals_by_hand():
     totals = netcap.net_caps(SMALL.read_text())
-    # A: 2 f to VSS, 0.5 f to B, 1 f to ground (lower-case a); the 9 f between its own pieces counts nothing
+    # A: 2 f to VSS, 0.5 f to B, 1 f to ground (as lower-case a); the 9 f between its own pieces counts nothing
     assert totals["A"] == pytest.approx(3.5e-15)
     # B: 1.5 f to VSS, 0.5 f to A, 0.25 f to x1_n through its piece B__3
     assert totals["B"] == pytest.approx(2.25e-15)

@@ -1,4 +1,4 @@
-* a hand-written extracted netlist: A and B are a pair; numbers chosen so that the totals are easy by hand
+* a small extracted netlist written for this test: A and B are a pair, and the values make the totals easy to add up
 .subckt small A B VSS
 X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 C0 A VSS 2f
