@@ -105,7 +105,7 @@ The table in `niaset/layout/floorplan.py` lists every block with its bands and e
 
 The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none; the nominal sizing settles at the first try in 17 passes. `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN`, `OUTP`/`OUTN`, `PINP`/`PINN` and `KA1`/`KB2` are drawn as mirror images. `DX` and `DY` are not: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). Nor are `PREFP` and `PREFN`, whose short sits off the axis beside the input short. The clock nets were tried as their own mirror images too, and no routing settled.
 
-Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on the tree of the landing commit. The sum over all nets, 584.0 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
+Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on commit 91be86f. The sum over all nets, 584.00 fF, equals the `comparator.wiring_fF` figure of `signoff run` (583.995 fF).
 
 | Pair | Net (fF) | Partner (fF) | Difference | Mirrored |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ The cell measures 62.3 um by 47.0 um, 2948.6 um2 as `signoff run` gives it (`com
 
 ### Figures after extraction
 
-From `signoff run signoff/comparator.toml -j 8` on the tree of the landing commit, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`.
+From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 91be86f (`doc/runtime.md`), every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml -j 8` on the same tree gave the same figures.
 
 | Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
 |---|---|---|---|---|---|
