@@ -1,9 +1,9 @@
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from niaset.layout.geometry import LayoutError, Rect, Variant, VariantKey, bounding
-from niaset.sizing import Device
+from niaset.sizing import Capacitor, Device
 
 ROW = 480  # metal2 track pitch, also the placement grid of every gate contact
 COL = 640  # metal3 track pitch
@@ -28,8 +28,22 @@ def ceil_to(value: int, step: int) -> int:
     return -(-value // step) * step
 
 
+class _Placed:
+    """A generated cell at (x, y): its shapes moved there, and its box."""
+
+    def place(self, rect: Rect) -> Rect:
+        return rect.moved(self.x, self.y)
+
+    @property
+    def box(self) -> Rect:
+        return Rect(self.x, self.y, self.x + self.variant.width, self.y + self.variant.height)
+
+    def moved(self, dx: int, dy: int):
+        return replace(self, x=self.x + dx, y=self.y + dy)
+
+
 @dataclass
-class Finger:
+class Finger(_Placed):
     name: str
     device: str
     variant: Variant  # already mirrored as placed
@@ -42,13 +56,6 @@ class Finger:
     dummy: bool = False
     sideways: bool = False
 
-    def place(self, rect: Rect) -> Rect:
-        return rect.moved(self.x, self.y)
-
-    @property
-    def box(self) -> Rect:
-        return Rect(self.x, self.y, self.x + self.variant.width, self.y + self.variant.height)
-
     def strips(self) -> tuple[Rect, Rect]:
         left, right = self.variant.strips()
         return self.place(left), self.place(right)
@@ -59,13 +66,10 @@ class Finger:
     def shapes(self, kind: str) -> list[Rect]:
         return [self.place(r) for r in self.variant.shapes(kind)]
 
-    def moved(self, dx: int, dy: int) -> "Finger":
-        return Finger(self.name, self.device, self.variant, self.x + dx, self.y + dy,
-                      self.left, self.right, self.gate, self.upsidedown, self.dummy, self.sideways)
 
 
 @dataclass
-class CapPlaced:
+class CapPlaced(_Placed):
     name: str
     variant: Variant
     x: int
@@ -73,17 +77,6 @@ class CapPlaced:
     top: str
     bottom: str
     sideways: bool = False
-
-    def place(self, rect: Rect) -> Rect:
-        return rect.moved(self.x, self.y)
-
-    @property
-    def box(self) -> Rect:
-        return Rect(self.x, self.y, self.x + self.variant.width, self.y + self.variant.height)
-
-    def moved(self, dx: int, dy: int) -> "CapPlaced":
-        return CapPlaced(self.name, self.variant, self.x + dx, self.y + dy, self.top, self.bottom,
-                         self.sideways)
 
 
 @dataclass
@@ -119,15 +112,7 @@ class Dev(Device):
 
 
 @dataclass(frozen=True)
-class Cap:
-    name: str
-    model: str
-    top: str
-    bottom: str
-    w: float
-    l: float  # noqa: E741
-    group: str
-
+class Cap(Capacitor):
     @property
     def key(self) -> VariantKey:
         return VariantKey(self.model, float(self.w), float(self.l))
@@ -155,7 +140,7 @@ def normalise(sizing) -> tuple[str, list[str], list[Dev], list[Cap]]:
             raise LayoutError(f"capacitor {_field(item, 'name')}: only one unit per capacitor is drawn")
         caps.append(Cap(_field(item, "name"), _field(item, "model"), _field(item, "top"),
                         _field(item, "bottom"), float(_field(item, "w")), float(_field(item, "l")),
-                        _field(item, "group") or "caps"))
+                        count, _field(item, "group") or "caps"))
     return _field(sizing, "cell"), list(_field(sizing, "ports", ())), devices, caps
 
 
@@ -267,10 +252,6 @@ def flipped(finger: Finger) -> Finger:
     return Finger(finger.name, finger.device, finger.variant.mirrored(False, True), 0, 0, finger.left,
                   finger.right, finger.gate, not finger.upsidedown, finger.dummy, finger.sideways)
 
-
-def fresh(finger: Finger) -> Finger:
-    return Finger(finger.name, finger.device, finger.variant, 0, 0, finger.left, finger.right,
-                  finger.gate, finger.upsidedown, finger.dummy, finger.sideways)
 
 
 # QUAD

@@ -156,8 +156,6 @@ def table_keys(devices: list[Dev]) -> list[VariantKey]:
                     if token.device == "DUMMY":
                         continue
                     keys.add(finger_key(by_name[token.device], token.fold))
-    quad = [by_name[n] for n in ("MINP",) if n in by_name]
-    keys.update(VariantKey(d.model, d.w, d.l) for d in quad)
     return sorted(keys, key=lambda k: (k.model, k.w, k.l))
 
 
@@ -191,6 +189,13 @@ class _Fingers:
         self.drawn[dev.name] = self.drawn.get(dev.name, 0.0) + 1.0 / token.fold
         left, right = (dev.s, dev.d) if not flip else (dev.d, dev.s)
         return Finger(f"{dev.name}_{n}", dev.name, variant, 0, 0, left, right, dev.g)
+
+    def count_image(self, image: Finger) -> None:
+        """Count a mirrored finger, which carries its own device's cell, as drawn."""
+        if image.dummy:
+            return
+        dev = self.by_name[image.device]
+        self.drawn[dev.name] = self.drawn.get(dev.name, 0.0) + 1.0 / round(dev.w / image.variant.key.w)
 
     def check_complete(self) -> None:
         for name, dev in self.by_name.items():
@@ -274,8 +279,7 @@ def _band(left: list[str], centre: list[str], pool: _Fingers, nets, partners, mi
             dev = pool.by_name[finger.device]
             n = pool.counter.get(dev.name, 0) + 1
             pool.counter[dev.name] = n
-            fold = round(dev.w / (finger.variant.key.w))
-            pool.drawn[dev.name] = pool.drawn.get(dev.name, 0.0) + 1.0 / fold
+            pool.count_image(finger)
             finger.name = f"{dev.name}_{n}"
     return placed_left + row + rights
 
@@ -365,22 +369,15 @@ def _build_blocks(devices: list[Dev], variants: dict, substrate: str, nets, part
         rows = [_band(left, centre, pool, nets, partners, False) for left, centre in bands]
         left = _stack_bands(name + "_l", kind, ring, rows)
         blocks[name + "_l"] = left
-        # the mirror image's fingers count as drawn too
-        for f in left.fingers:
-            twin = partners[f.device]
-            if twin != f.device:
-                fold = round(pool.by_name[twin].w / f.variant.key.w)
-                pool.drawn[twin] = pool.drawn.get(twin, 0.0) + 1.0 / fold
-        blocks[name + "_r"] = mirror_block(left, nets, partners, name + "_r", pool.variants, pool.by_name)
+        right = mirror_block(left, nets, partners, name + "_r", pool.variants, pool.by_name)
+        for finger in right.fingers:
+            pool.count_image(finger)
+        blocks[name + "_r"] = right
     for name, (kind, ring, bands) in SINGLE_BLOCKS.items():
         rows = [_band(left, centre, pool, nets, partners, False) for left, centre in bands]
         blocks[name] = _stack_bands(name, kind, ring, rows)
     pool.check_complete()
     return blocks
-
-
-def _moved(block: Block, dx: int, dy: int) -> Block:
-    return block.moved(dx, dy)
 
 
 def compose(sizing, variants: dict) -> Layout:
