@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import re
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ SIGNOFF = shutil.which("signoff")
 
 
 def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
-               slope: float = 0.0, kicks: tuple[float, float] = (0.0, 0.0)) -> str:
+               slope: float = 0.0, kicks: tuple[float, float] = (0.0, 0.0), memory: float = 0.0) -> str:
     """Run one bench on a behavioural comparator and return its run log."""
     if SIGNOFF is None:
         pytest.fail("signoff is not on the path")
@@ -30,7 +31,8 @@ def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
     win, lose = ("OUTN", "OUTP") if swapped else ("OUTP", "OUTN")
     template = (CASES / "bench_comparator.spice").read_text()
     (project / "cells" / "comparator.spice").write_text(
-        template.format(offset=offset, slope=slope, win=win, lose=lose, kickp=kicks[0], kickn=kicks[1]))
+        template.format(offset=offset, slope=slope, memory=memory, win=win, lose=lose,
+                        kickp=kicks[0], kickn=kicks[1]))
 
     command = [SIGNOFF, "sim", "signoff/comparator.toml", bench, "--corner", "tt", "--schematic",
                "--out", str(tmp_path / "out")]
@@ -50,6 +52,14 @@ def _values(log: str, name: str, count: int) -> list[str]:
 
 def _offsets(tmp_path: Path, bench: str, offset: float, swapped: bool = False) -> list[str]:
     return _values(_run_bench(tmp_path, bench, offset, swapped), r"vos_\w*mv", 6)
+
+
+def _memory(tmp_path: Path, offset_mv: float, memory_mv: float,
+            swapped: bool = False) -> tuple[list[float], list[float]]:
+    log = _run_bench(tmp_path, "memory", offset_mv / 1000, swapped, memory=memory_mv / 1000)
+    thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
+    differences = [float(v) for v in _values(log, "vmem_mv", 6)]
+    return thresholds, differences
 
 
 # OFFSET SEARCH (±200 MV)
@@ -156,3 +166,44 @@ def test_kickback_takes_the_larger_input(tmp_path, kicks):
         assert float(value) == pytest.approx(3.0, abs=0.1)
     for value in _values(log, "vkick_diff_mv", 45):
         assert float(value) == pytest.approx(2.0, abs=0.1)
+
+
+# MEMORY (SEARCH AFTER A FIRST CYCLE AT -0.6 V, THEN AT +0.6 V)
+# 12 trials over 400 mV leave each threshold within 0.2 mV, and their difference within 0.4 mV
+@pytest.mark.parametrize("memory_mv", [40.0, -40.0])
+def test_memory_finds_a_shift_of_either_sign(tmp_path, memory_mv):
+    thresholds, differences = _memory(tmp_path, 3.0, memory_mv)
+    # after -0.6 V, then after +0.6 V at each level
+    assert thresholds[0::2] == pytest.approx([3.0 + memory_mv] * 6, abs=0.2)
+    assert thresholds[1::2] == pytest.approx([3.0 - memory_mv] * 6, abs=0.2)
+    assert differences == pytest.approx([2 * memory_mv] * 6, abs=0.4)
+
+
+# 100 mV of offset with 105 mV of memory leaves one history past the window
+@pytest.mark.parametrize("offset_mv, memory_mv, after_negative, after_positive", [
+    (0.0, 195.0, 195.0, -195.0),
+    (0.0, -195.0, -195.0, 195.0),
+    (0.0, 205.0, math.nan, math.nan),
+    (0.0, -205.0, math.nan, math.nan),
+    (100.0, 105.0, math.nan, -5.0),
+    (-100.0, 105.0, 5.0, math.nan),
+])
+def test_memory_window_edges(tmp_path, offset_mv, memory_mv, after_negative, after_positive):
+    thresholds, differences = _memory(tmp_path, offset_mv, memory_mv)
+    assert thresholds == pytest.approx([after_negative, after_positive] * 6, abs=0.2, nan_ok=True)
+    assert differences == pytest.approx([after_negative - after_positive] * 6, abs=0.4, nan_ok=True)
+
+
+def test_memory_with_swapped_outputs_is_nan(tmp_path):
+    thresholds, differences = _memory(tmp_path, 3.0, 40.0, swapped=True)
+    assert thresholds + differences == pytest.approx([math.nan] * 18, nan_ok=True)
+
+
+def test_memory_reports_the_gs_level_and_what_sampling_leaves(tmp_path):
+    log = _run_bench(tmp_path, "memory", 0.003, memory=0.04)
+    for value in _values(log, "vgs_sample_v", 12):
+        assert float(value) == pytest.approx(1.6, abs=0.001)
+    # the low window edge, level - 200 mV, of which the plates carry 0.9
+    shortfalls = [100 * (level - 0.2) for level in (0.075, 0.225, 0.375, -0.075, -0.225, -0.375) for _ in range(2)]
+    assert [float(v) for v in _values(log, "vplate_err_mv", 12)] == pytest.approx(shortfalls, abs=0.01)
+    assert [float(v) for v in _values(log, "vgate_mv", 12)] == pytest.approx([5.0] * 12, abs=0.01)
