@@ -46,16 +46,16 @@ foreach level 75 225 375 -75 -225 -375
 
     * switch gate drive while CLK is low, from 0.5 ns after the fall to the rise
     * Each figure is echoed from its own measure, so a failed measure prints no number.
-    meas tran vgs_sample_v min v(xdut.gs) from=5.0n to=6.45n
-    echo "vgs_sample_v = $&vgs_sample_v"
+    meas tran gsmin min v(xdut.gs) from=5.0n to=6.45n
+    echo "vgs_sample_v = $&gsmin"
 
     * what the sampling phase leaves when CLK starts to rise: the input plates' shortfall and the input gates' difference
     let plateerr = ($lo - v(xdut.pinp) + v(xdut.pinn))*1000
     let gatediff = (v(xdut.ginp) - v(xdut.ginn))*1000
-    meas tran vplate_err_mv find plateerr at=6.5n
-    meas tran vgate_mv find gatediff at=6.5n
-    echo "vplate_err_mv = $&vplate_err_mv"
-    echo "vgate_mv = $&vgate_mv"
+    meas tran plateatrise find plateerr at=6.5n
+    meas tran gateatrise find gatediff at=6.5n
+    echo "vplate_err_mv = $&plateatrise"
+    echo "vgate_mv = $&gateatrise"
 
     alterparam vd = $hi
     reset

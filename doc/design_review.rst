@@ -1,7 +1,7 @@
 Design review of the comparator plan
 ====================================
 
-Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, covered V1 to V5 for the choice, and ``signoff run`` on the version 1 schematic covers them now. Where the covering test belongs to a later part, the row says so. Version 1 figures are those of ``doc/comparator.md``.
+Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, covered V1 to V5 for the choice, and ``signoff run`` on the version 1 schematic covers them now. Where the covering test belongs to a later part, the row says so. Row M1 is a fault that the memory testbench showed after extraction. Version 1 figures are those of ``doc/comparator.md``.
 
 .. list-table::
    :header-rows: 1
@@ -157,4 +157,8 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - breaks a binding row
      - Version 1 resets the gates to ``GR`` (about 1 V), which raises a to about 0.63 and the preamplifier gain, widens the quad to 10/0.5 x4 and the hold devices to 8/0.15: 8.2 to 9.4 mV in 40 samples, against 13.2 to 14.5 mV for the study's front end B. The cross-coupled pMOS now set most of it. Still open (attempts in ``doc/comparator.md``).
      - ``offset_mc`` rows in ``signoff run``
-
+   * - M1
+     - Booster wiring held ``GS`` at 0.71 to 1.20 V, so decisions right after an opposite full-scale input failed beyond 75 mV.
+     - blocks the design
+     - Larger booster, stronger driver, gate equalisers.
+     - ``memory_threshold`` row

@@ -2,7 +2,7 @@
 
 The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. On the schematic it decides with the right sense at every level and corner and meets the systematic-offset row; after extraction it meets only the device-voltage row, and every other binding row is open, with its figure and cause in `signoff/pending`. The layout, the figures of both netlists and every attempt made on the rows are below.
+Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets the memory row (a decision right after a full-scale input of the other sign is right 75 mV from the threshold) and the device-voltage row, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row. The layout, the figures of both netlists and the attempts made on the rows are below.
 
 ## Ports
 
@@ -18,12 +18,14 @@ Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's 
 
 ## Circuit
 
-Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um x 9 um MIM capacitor (about 162 fF) through a transmission gate, a boosted `nfet_01v8_lvt` 1/0.15 beside a `pfet_01v8_lvt` 1/0.35 on `CLK`. While `CLK` is low the gate side of each capacitor is reset to the node `GR` by a `pfet_01v8_lvt` 8/0.35 on `CLKD`. When `CLK` rises the switches open, the resets open two inverters later, and native `nfet_03v3_nvt` 4/0.5 shorts join the `INP` and `INN` plates and the `REFP` and `REFN` plates. Each gate then moves by minus a times half its own pair's difference (a about 0.63), and neither common mode reaches the quad in the first order.
+Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um x 9 um MIM capacitor (about 162 fF) through a transmission gate, a boosted `nfet_01v8_lvt` 1/0.15 beside a `pfet_01v8_lvt` 1/0.35 on `CLK`. While `CLK` is low the gate side of each capacitor is reset to the node `GR` by a `pfet_01v8_lvt` 8/0.35 on `CLKD`, and two equalisers on `CLKD` join `GINP` to `GINN` and `GREFP` to `GREFN`. When `CLK` rises the switches open, the resets open two inverters later, and native `nfet_03v3_nvt` 4/0.5 shorts join the `INP` and `INN` plates and the `REFP` and `REFN` plates. Each gate then moves by minus a times half its own pair's difference (a about 0.63), and neither common mode reaches the quad in the first order.
 
 | Part | Devices | Note |
 |---|---|---|
-| Switch booster | MIM 3 x 3 um on `CLKB`, own n-well on `BS` | `GS` about 1.65 to 1.8 V while `CLK` is low |
-| Booster clamp | `pfet_01v8_lvt` 1/0.35, source on `GS`, gate and drain on `VDD` | conducts only where `GS` exceeds `VDD` by a pMOS threshold (ff, cold) |
+| Switch booster | MIM 5 x 5 um from `CLKB` to `BS`, recharge pMOS 2/0.35 from `VDD` and transfer pMOS 2/0.35 to `GS` in their own n-well on `BS`, `nfet_01v8_lvt` 1/0.15 pulling `GS` low while `CLK` is high | `GS` 1.44 to 1.59 V while `CLK` is low, after extraction |
+| Booster driver | `XC1`, the `CLK` inverter that makes `CLKB`, 6/0.15 and 12/0.35 | also drives `CLKD` and the shorts' inverter |
+| Booster clamp | `pfet_01v8_lvt` 1/0.35, source on `GS`, gate and drain on `VDD` | conducts only where `GS` exceeds `VDD` by a pMOS threshold |
+| Gate equalisers | `pfet_01v8_lvt` 4/0.35 x2 on `CLKD` from `GINP` to `GINN` and from `GREFP` to `GREFN` | |
 | Gate reset level `GR` | `pfet_01v8` 16/0.35 from `GR` to `VSS`, fed with about 2 uA mirrored from `IBIAS`, MIM 10 x 10 um to `VSS` | about 0.97 V at `ss_lv_hot` |
 | Plate shorts | `nfet_03v3_nvt` 4/0.5, gate from an inverter 0.42/2 on `CLKB` | |
 | Quad | `nfet_01v8_lvt` 10/0.5 x4 each, `INP`/`REFP` on tail A, `INN`/`REFN` on tail B, drains crossed | |
@@ -36,6 +38,9 @@ Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um 
 - The gates reset to `GR` rather than to `VDD`, so the quad works at a lower overdrive and a higher gm/ID, and the preamplifier gain that divides the latch's offset rises. `GR` must sink current, because the precharge of `DX` and `DY` pushes charge back through the quad into the gates every cycle, so it is a pMOS follower to `VSS`. A native follower from `VDD` was tried first and `GR` was pumped to 1.3 to 1.5 V.
 - The hold devices use the higher threshold of `nfet_01v8`, so they release while the cut still holds `DX` and `DY` above the quad's triode edge (review V3). The `delay` testbench prints the `DX`/`DY` common mode at the end of the compare phase (`vcm_cut_v`) and its fall over the last 0.5 ns (`vcm_cut_fall_mv`), which shows where the cut has stopped the tails.
 - The plate transfer comes while the precharge still holds `DX` and `DY` (review V5). In the stress testbench at `ff_hv_cold`, `DX` and `DY` peak at 1.258 V, within 2 mV of `VDD`.
+- Sharing leaves each pair's gates up to about 0.28 V apart at the end of a full-scale decision. The resets alone take that difference down with a time constant of about 0.9 ns at `ss_lv_hot` (schematic), because `GR` sits at 0.8 to 1.0 V at the hot corners and the reset pMOS have little overdrive there. The equalisers act on the difference directly, and after extraction it is 16 mV or less at the next `CLK` rise at `ss_lv_hot` (`vgate_mv` of the `memory` testbench).
+- The booster is sized for its drawn load. After extraction `CBS` drives 13.2 fF of wiring on `GS` and 19.4 fF on `BS` besides the four switch gates, and a larger capacitor or transfer device lifts `GS` further at the `CLK` rise, where the transfer device's channel charge and the `CLK` wiring push it up by about 0.13 V. On the schematic, which has none of that wiring, `GS` reaches 1.61 to 1.84 V while `CLK` is low and the transfer device's gate-source voltage 1.98 V at `ff_hv_cold`. The stress figure therefore holds only for the extracted netlist, on which sign-off takes it at every corner.
+- The plates do not settle within the sampling phase at the slow and hot corners. The boosted nMOS has little overdrive with its source at 0.6 to 0.9 V, and the 1/0.35 pMOS is slow, so the plate time constant is about 1.3 to 1.5 ns at `ss_lv_hot`. Because the shorts bring each pair's plates together at every compare phase, an unsettled plate lowers the gain of both pairs alike rather than carrying the last input over, and the memory row holds. The same plates still moving when the hold starts are what the kickback row sees.
 - The reference levels (±75, ±225, ±375 mV) and the common mode are those of the stage, and the same cell serves all six comparators.
 
 ## Current budget
@@ -59,28 +64,28 @@ The sum lies 4.1 uA (1.4 %) above the testbench, which applies the low MIM corne
 
 ## Figures on the schematic
 
-These figures are those of the schematic before the layout. Each comes from `bash .ci/run` on a clean clone of commit 821e6ef, whose `signoff run signoff/comparator.toml` runs every testbench on the schematic because the cell has no layout, with 40 samples for `offset_mc`. The run on commit fb44a28 gave the same figures. Every testbench runs two clock cycles with the same inputs and judges the second.
+These figures are those of the schematic of commit 8aa1bf9, from `signoff sim signoff/comparator.toml BENCH --schematic` at the corners of each row (`-j 6`, 40 samples for `offset_mc`). The `memory` testbench judges the decision right after a full-scale input of the other sign; every other testbench runs two clock cycles with the same inputs and judges the second.
 
-| Corner | `offset` (mV) | `cm`, largest shift (mV) | `kickback` (mV) | Hold from 0.3 ns after `CLK` (mV) | `current` (uA) |
-|---|---|---|---|---|---|
-| `tt` | -0.037 to -0.036 | 12.6, no value in 2 of 12 | 13.1 | 0.30 | 207 to 210 |
-| `ss_lv_cold` | -0.013 to 0.012 | 13.5, no value in 6 of 12 | 27.9 | 0.12 | 157 to 159 |
-| `ss_lv_hot` | 0.012 to 0.013 | 18.0, no value in 6 of 12 | 33.7 | 0.67 | 216 to 218 |
-| `ff_hv_cold` | -0.013 to 0.012 | 9.1 | 9.7 | 0.18 | 214 to 218 |
-| `ff_hv_hot` | 0.134 to 0.135 | 9.6 | 35.6 | 1.32 | 311 to 313 |
-| `sf_lv_cold` | -0.013 to 0.013 | 18.8, no value in 2 of 12 | 17.3 | 0.11 | 157 to 159 |
-| `fs_hv_hot` | 0.061 to 0.159 | 12.9 | 15.6 | 1.71 | 349 to 361 |
-| Limit | ±5 | ±3 | 5 | none | 150 |
+| Corner | `offset` (mV) | `memory` (mV) | `cm`, largest shift (mV) | `kickback` (mV) | Hold from 0.3 ns after `CLK` (mV) | `current` (uA) |
+|---|---|---|---|---|---|---|
+| `tt` | -0.013 to -0.012 | -2.2 to +2.2 | 7.3 | 6.2 | 0.30 | 229 to 232 |
+| `ss_lv_cold` | 0.012 to 0.013 | -2.5 to +2.5 | 5.4 | 18.1 | 0.11 | 178 to 179 |
+| `ss_lv_hot` | 0.061 to 0.086 | -19.3 to +19.7 | 11.5 | 27.6 | 0.68 | 235 to 238 |
+| `ff_hv_cold` | -0.013 to -0.012 | -0.2 to +0.2 | 13.7 | 8.1 | 0.18 | 245 to 247 |
+| `ff_hv_hot` | 0.134 to 0.158 | -2.5 to +2.9 | 9.8, no value in 2 of 12 | 34.1 | 1.31 | 331 to 334 |
+| `sf_lv_cold` | -0.013 to 0.013 | -0.2 to +0.2 | 5.7 | 11.5 | 0.11 | 181 to 182 |
+| `fs_hv_hot` | 0.182 to 0.232 | -20.1 to +20.5 | 7.6 | 13.1 | 1.70 | 362 to 372 |
+| Limit | ±5 | ±75 | ±3 | 5 | none | 150 |
 
 | Row | Figure | Limit |
 |---|---|---|
-| `offset_sigma_*`, 40 samples at tt | 8.30, 8.56, 9.39 mV at +75, +225, +375 mV; 8.20, 8.26, 8.84 mV at -75, -225, -375 mV | 6 mV |
-| `decision_delay` | 1.158 to 1.177 ns at `ss_lv_cold`, 1.442 to 1.478 ns at `ss_lv_hot` | 1.2 ns |
-| `device_voltage` (the project's own row, `ff_hv_cold`) | 1.784 V (`MBNS` drain to source, just after the `CLK` rise) | 1.8 V |
+| `offset_sigma_*`, 40 samples at tt | 9.25, 9.71, 10.34 mV at +75, +225, +375 mV; 9.15, 9.39, 9.75 mV at -75, -225, -375 mV | 6 mV |
+| `decision_delay` | 1.193 to 1.206 ns at `ss_lv_cold`, 1.440 to 1.489 ns at `ss_lv_hot` | 1.2 ns |
+| `device_voltage` (the project's own row) | 1.979 V at `ff_hv_cold` (the booster's transfer pMOS, gate to source), against 1.750 V at most after extraction, at `ss_lv_cold` (see the circuit notes) | 1.8 V |
 
-The `device_voltage` row is printed by every sign-off run but gates nothing until version 1 is drawn, because a gating row would also need its extracted item in `signoff/pending`. A `cm` value is missing where the threshold at 0.5 or 0.7 V moves by more than the ±20 mV search window from the one at 0.6 V, which happens at ±225 and ±375 mV. Where the delay is measured, the `DX`/`DY` common mode stops at 0.63 to 0.64 V (`ss_lv_cold`) and 0.54 to 0.55 V (`ss_lv_hot`) and falls by 11 to 35 mV over the last 0.5 ns, so the cut holds both nodes above the quad's triode edge. The targets that this schematic was sized against (1.05 ns, 5 mV sigma, ±2 mV systematic, ±1.5 mV common mode, 3 mV kickback, 120 uA) leave room for extraction, and only the systematic offset meets its target.
+A `cm` value is missing where the threshold at 0.5 or 0.7 V moves by more than the ±20 mV search window from the one at 0.6 V. Where the delay is measured, the `DX`/`DY` common mode stops at 0.65 V (`ss_lv_cold`) and 0.57 V (`ss_lv_hot`) and falls by 13 to 37 mV over the last 0.5 ns, so the cut holds both nodes above the quad's triode edge. The targets that this schematic was sized against (1.05 ns, 5 mV sigma, ±2 mV systematic, ±1.5 mV common mode, 3 mV kickback, 120 uA) leave room for extraction, and only the systematic offset meets its target.
 
-The delay testbench was checked once against a waveform dump on version 0, the current testbench against a separate integration of one run, and the kickback testbench against a plot of one case (`doc/comparator.md` at commit b154de1). The common-mode and delay searches and the larger-input pick of the kickback testbench are tested on a behavioural comparator in `tests/test_benches.py`, with a known shift of either sign, both window edges, swapped outputs, and unequal kicks in both orders.
+The delay testbench was checked once against a waveform dump on version 0, the current testbench against a separate integration of one run, and the kickback testbench against a plot of one case (`doc/comparator.md` at commit b154de1). The common-mode, delay and memory searches and the larger-input pick of the kickback testbench are tested on a behavioural comparator in `tests/test_benches.py`, with a known shift or memory of either sign, both window edges, swapped outputs, and unequal kicks in both orders.
 
 ## Layout
 
@@ -92,67 +97,70 @@ The table in `niaset/layout/floorplan.py` lists every block with its bands and e
 
 | Row | On the axis | Mirrored pairs, outward | Not mirrored (left, right) |
 |---|---|---|---|
-| top | `latch_p`: second-stage tail 2/0.35 x8, cross-coupled pMOS (each folded into two 6 um fingers), precharge and equaliser | gate resets (8 um folded into two), then buffer pMOS over the switch pMOS | clock pMOS; `GR` bias pMOS |
+| top | `latch_p`: second-stage tail 2/0.35 x8, cross-coupled pMOS (each folded into two 6 um fingers), precharge and equaliser, and outermost one 4 um finger of each gate equaliser on either side | gate resets (8 um folded into two), then buffer pMOS over the switch pMOS | clock pMOS; `GR` bias pMOS |
 | middle | `natives`: the native cross-coupled pair, both plate shorts | hold devices and latch resets, switch nMOS, buffer nMOS | clock nMOS; `IBIAS` diode and `GR` mirror nMOS, booster pMOS in their own n-well on `BS` |
 | bottom | `quad` | tails (5 bands: four of five 1/1 fingers, one of keeper, tail switch and cut devices) | |
 
 - The quad has two rows of ten fingers: a dummy, then `INP REFN REFP INN` left of the axis and their mirror image `INP REFN REFP INN` right of it, and the second row with every device exchanged for its partner (`INN REFP REFN INP`). Every device's centroid lies on the quad's centre, each row ends in a dummy on `VSS`, and the gate contacts of both rows face a channel of four extra tracks between them.
-- A pair block is drawn left of the axis and mirrored to the right with every device replaced by its partner (`MTA` by `MTB`, `MCL1A` by `MCL2B`, `MCH2A` by `MCH1B`). `device_partners` finds each partner from the nets, and `tests/test_layout.py` checks finger by finger that every mirrored finger sits at the mirror position with its partner's nets.
-- The four coupling capacitors are one array of two columns mirrored about the axis (`CINP` over `CREFP` on the left, `CINN` over `CREFN` on the right), lying over the tails; the booster capacitor lies over the clock pMOS and `CGR` over the `GR` bias. The two plate shorts share the axis side by side, so each stands in the other's mirror place.
+- A pair block is drawn left of the axis and mirrored to the right with every device replaced by its partner (`MTA` by `MTB`, `MCL1A` by `MCL2B`, `MCH2A` by `MCH1B`). A device between two partner nets is its own partner: each gate equaliser has one finger left of the axis and its mirror image right of it. `device_partners` finds each partner from the nets, and `tests/test_layout.py` checks finger by finger that every mirrored finger sits at the mirror position with its partner's nets.
+- The four coupling capacitors are one array of two columns mirrored about the axis (`CINP` over `CREFP` on the left, `CINN` over `CREFN` on the right), lying over the tails; the booster capacitor (5 x 5 um) lies over the clock pMOS and `CGR` over the `GR` bias. The two plate shorts share the axis side by side, so each stands in the other's mirror place.
 - Each nMOS block sits in a closed p+ ring on `VSS`, each pMOS block in its own n-well with an n+ ring on its body net, and one p+ ring closes around the whole cell. The version 1 switches keep their bodies on `VSS` and `VDD` (transmission gates), so no isolated p-well is drawn: the plan's isolated p-wells belonged to switches with their bodies on the input.
 
 ### Wiring and mirrored nets
 
-The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none; the nominal sizing settles at the first try in 17 passes. `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN`, `OUTP`/`OUTN`, `PINP`/`PINN` and `KA1`/`KB2` are drawn as mirror images. `DX` and `DY` are not: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). Nor are `PREFP` and `PREFN`, whose short sits off the axis beside the input short. The clock nets were tried as their own mirror images too, and no routing settled.
+The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none. The nominal sizing settles at the second try, with the matched pairs alone mirrored, in 23 passes, so `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN` and `OUTP`/`OUTN` are drawn as mirror images and the plate and tail nets are not. `DX` and `DY` are never images: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). The clock nets were tried as their own mirror images too, and no routing settled. The gate equalisers were also placed beside the tail devices of `latch_p`, next to the axis and in the reset blocks (`niaset.layout.build` alone, not kept); none of these settled at the first try either, and each drew fewer mirrored pairs or a larger cell.
 
-Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on commit 91be86f. The sum over all nets, 584.00 fF, equals the `comparator.wiring_fF` figure of `signoff run` (583.995 fF).
+Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on commit 8aa1bf9. The sum over all nets, 644.57 fF, equals the `comparator.wiring_fF` figure of `signoff run` (644.572 fF).
 
 | Pair | Net (fF) | Partner (fF) | Difference | Mirrored |
 |---|---|---|---|---|
-| `GINP` / `GINN` | 26.45 | 26.41 | 0.14 % | yes |
-| `GREFP` / `GREFN` | 28.09 | 27.26 | 2.93 % | yes |
-| `DX` / `DY` | 45.68 | 46.36 | 1.47 % | no |
-| `LP` / `LN` | 18.52 | 18.73 | 1.12 % | yes |
-| `OUTP` / `OUTN` | 4.18 | 4.67 | 10.5 % | yes |
-| `PINP` / `PINN` | 29.28 | 30.45 | 3.86 % | yes |
-| `PREFP` / `PREFN` | 31.83 | 31.66 | 0.54 % | no |
-| `SA` / `SB` | 44.69 | 39.66 | 11.3 % | no |
+| `GINP` / `GINN` | 38.18 | 37.41 | 2.01 % | yes |
+| `GREFP` / `GREFN` | 38.77 | 38.20 | 1.48 % | yes |
+| `DX` / `DY` | 50.67 | 46.75 | 7.72 % | no |
+| `LP` / `LN` | 19.89 | 19.01 | 4.42 % | yes |
+| `OUTP` / `OUTN` | 4.23 | 4.28 | 1.03 % | yes |
+| `PINP` / `PINN` | 30.16 | 31.82 | 5.20 % | no |
+| `PREFP` / `PREFN` | 31.50 | 32.54 | 3.20 % | no |
+| `SA` / `SB` | 42.24 | 43.04 | 1.86 % | no |
 
-`GREFP`/`GREFN` and `OUTP`/`OUTN` miss the 2 % of the issue although their own wires are mirror images: the difference is in what lies beside them, the supply rings and the clock nets, which are not mirrored. `OUTP` couples 1.41 fF to `VDD` and `OUTN` 1.82 fF.
+`GINP`/`GINN` and `LP`/`LN` miss the 2 % of the issue although their own wires are mirror images, so the difference lies in their neighbours, which are not all mirrored.
 
 ### Area
 
-The cell measures 62.3 um by 47.0 um, 2948.6 um2 as `signoff run` gives it (`comparator.area_um2`), against the 1500 um2 row. Every finger is its own generated cell, so the forty 1/1 tail fingers stand at a 2.2 um pitch (two blocks of 155 um2) and the quad with its dummies and channel takes 353 um2. The clock and bias blocks, which are not mirrored, stand at both ends of the top rows and set the width, while the corners beside the tails stay empty. Fingers that share their diffusion and a tighter table are the way to the row; the area row stays open.
+The outer ring measures 66.7 um by 47.0 um (the LEF's size), and `signoff run` gives 3155.1 um2 for the drawn cell (`comparator.area_um2`), against the 1500 um2 row. The booster's larger capacitor and driver and the gate equalisers made the top rows 4.4 um wider than before. Every finger is its own generated cell, so the forty 1/1 tail fingers stand at a 2.2 um pitch (two blocks of 155 um2) and the quad with its dummies and channel takes 353 um2. The clock and bias blocks, which are not mirrored, stand at both ends of the top rows and set the width, while the corners beside the tails stay empty. Fingers that share their diffusion and a tighter table are the way to the row; the area row stays open.
 
 ### Extraction and the simulated netlist
 
 - Sign-off extracts capacitance only (`parasitics = "c"`). With `"rc"` the extraction runs and LVS passes, but on the first floorplan of this issue (2726 um2) Magic's netlist held 7753 resistors, 2753 of them above 1 MOhm, in meshes over nets such as `IBIAS` and `VDD`, and `signoff sim` of the `current` testbench at tt had not finished after 26.5 minutes of processor time, against 67 s with `"c"`. That puts the whole run far past the 60-minute CI limit on two cores, so `"c"` is kept, as the README says.
-- The testbenches simulate `build/extracted/comparator_merged.spice` (`extracted` in `signoff/comparator.toml`): Magic's netlist with the parallel fingers of each device joined into one instance `m=N mult=N` by `python3 -m niaset.fingers` (148 fingers into 74 devices), every wiring capacitance kept. It runs about twice as fast: `signoff sim` of `offset` at tt took 51.8 s against 93.7 s on Magic's own netlist, and `kickback` at tt 126 s against 230 s. The kickback agrees (30.58 against 30.56 mV), but the `offset` thresholds at tt differ by up to 5.8 mV (-25.4 to +1.7 mV joined, -19.6 to +3.6 mV on Magic's own). With the latch stalling near threshold after extraction (see the delay below), the threshold is set by small transient imbalances, so both netlists carry that uncertainty; it is an open finding, not a check.
+- The testbenches simulate `build/extracted/comparator_merged.spice` (`extracted` in `signoff/comparator.toml`): Magic's netlist with the parallel fingers of each device joined into one instance `m=N mult=N` by `python3 -m niaset.fingers` (153 fingers into 76 devices), every wiring capacitance kept. It runs about twice as fast: on the layout of commit da7f2fb, `signoff sim` of `offset` at tt took 51.8 s against 93.7 s on Magic's own netlist, and `kickback` at tt 126 s against 230 s. The kickback agrees (30.58 against 30.56 mV), but the `offset` thresholds at tt differ by up to 5.8 mV (-25.4 to +1.7 mV joined, -19.6 to +3.6 mV on Magic's own). With the latch stalling near threshold after extraction (see the delay below), the threshold is set by small transient imbalances, so both netlists carry that uncertainty; it is an open finding, not a check.
 
 ### Figures after extraction
 
-From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 91be86f (`doc/runtime.md`), every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml -j 8` on the same tree gave the same figures.
+From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8aa1bf9 (`doc/runtime.md`), every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml -j 6` on the same tree gave the same figures.
 
-| Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
-|---|---|---|---|---|---|
-| `tt` | -25.4 -19.4 -16.2 -19.0 -6.0 +1.7 | 1 | 30.6 | 1.67 | 283 to 293 |
-| `ss_lv_cold` | -88.7 -34.4 -17.8 -57.1 -19.7 -4.1 | 3 | 31.8 | 1.69 | 226 to 227 |
-| `ss_lv_hot` | -25.4 -24.0 -22.2 -17.6 -9.7 -1.6 | 4 | 33.2 | 1.25 | 282 to 285 |
-| `ff_hv_cold` | -14.2 -12.4 -14.2 -7.9 +1.2 +6.9 | 3 | 35.0 | 1.45 | 295 to 302 |
-| `ff_hv_hot` | -12.6 -16.4 -18.6 -7.4 -1.9 +3.1 | 5 | 38.2 | 1.80 | 401 to 419 |
-| `sf_lv_cold` | none -117.2 -31.1 -134.9 -52.5 -16.2 | 1 | 34.4 | 1.26 | 225 to 226 |
-| `fs_hv_hot` | -17.2 -18.1 -8.6 -12.7 -6.5 -1.9 | 8 | 47.6 | 2.68 | 423 to 445 |
-| Limit | ±5 | ±3 | 5 | none | 150 |
+| Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `memory` (mV) | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
+|---|---|---|---|---|---|---|
+| `tt` | -5.6 -6.4 -7.8 -5.0 -4.8 -4.9 | -28.3 to +12.3 | 6 | 30.2 | 4.36 | 327 to 332 |
+| `ss_lv_cold` | -0.5 -1.3 -1.8 +0.1 +0.9 +1.5 | -27.1 to +23.2 | 2 | 46.1 | 4.31 | 263 to 264 |
+| `ss_lv_hot` | -2.5 -2.9 -3.5 -2.0 -1.6 -1.4 | -47.1 to +40.8 | 2 | 56.5 | 4.88 | 326 to 328 |
+| `ff_hv_cold` | -6.5 -6.7 -7.6 -6.6 -6.9 -7.3 | -12.7 to -3.3 | 10 | 25.2 | 3.05 | 342 to 345 |
+| `ff_hv_hot` | -8.3 -9.3 -11.2 -7.9 -8.1 -8.9 | -22.5 to +2.9 | 12 | 40.7 | 3.86 | 458 to 469 |
+| `sf_lv_cold` | +2.3 +5.0 +8.0 -0.3 -1.9 -2.6 | -22.1 to +26.4 | 2 | 28.5 | 4.72 | 265 to 267 |
+| `fs_hv_hot` | -9.3 -10.8 -11.1 -8.1 -7.7 -3.2 | -55.7 to +35.7 | 11 | 28.5 | 4.74 | 472 to 483 |
+| Limit | ±5 | ±75 | ±3 | 5 | none | 150 |
 
 | Row | After extraction | Limit |
 |---|---|---|
-| `offset_sigma_*`, 40 samples at tt | 2 to 15 samples without a value at five levels (offset beyond the ±50 mV search window); 21.42 mV at -375 mV | 6 mV |
-| `decision_delay` | no decision within the compare phase at ±1 mV about the threshold at `ss_lv_cold` and `ss_lv_hot`: the outputs stall at 0.1 to 0.6 V | 1.2 ns |
-| `device_voltage` (`ff_hv_cold`) | 1.385 V, met; it gates from this issue on | 1.8 V |
-| `area` | 2948.6 um2 | 1500 um2 |
+| `offset_sigma_*`, 40 samples at tt | 9.86, 10.99, 13.87 mV at +75, +225, +375 mV; 9.75, 10.86, 14.50 mV at -75, -225, -375 mV | 6 mV |
+| `decision_delay` | 1.783 to 1.798 ns at `ss_lv_cold` with the input 1 mV above the threshold, and no decision within the compare phase 1 mV below it or at either side at `ss_lv_hot` | 1.2 ns |
+| `device_voltage`, every corner | 1.620 to 1.750 V, met, the highest at `ss_lv_cold` and each at a `CLK` rise (`signoff sim signoff/comparator.toml stress` at the seven corners on the same tree; the run above held `ff_hv_cold` alone, 1.729 V) | 1.8 V |
+| `area` | 3155.1 um2 | 1500 um2 |
 
-- Systematic offset. Three scratch netlists (kept in no file) with wiring capacitors removed, `signoff sim ... offset --corner tt` each: without the capacitors that touch the clock nets the thresholds at tt lie at -11.6 to +6.5 mV, without those that touch the gate and plate nets at -2.9 to 0.0 mV, and without only the couplings among the gate, plate and input nets (keeping their capacitance to everything else) at -2.9 to 0.0 mV as well. So the offset comes from unequal couplings among the four gate nets, the four plate nets and the inputs; the largest is `PINP` to `PREFP` at 2.33 fF against `PINN` to `PREFN` at 1.32 fF, because the reference plates are not mirror images. Stacking the two shorts on the axis, so that both plate pairs can be mirrored, let `PREFP`/`PREFN` mirror but left the negotiation unsettled (scratch run, not kept).
-- Delay. The wiring on `DX`/`DY` (46 fF each) and on `LP`/`LN` (19 fF) slows the preamplifier and the second stage that already took 1.478 ns on the schematic at `ss_lv_hot`; the cut still stops `DX`/`DY` at 0.63 V (`ss_lv_cold`) and 0.55 V (`ss_lv_hot`).
+- Memory. `GS` stays at 1.44 to 1.59 V while `CLK` is low at every corner, against 0.71 to 1.20 V with the booster of commit f87bbf9. The thresholds after a full-scale input of either sign differ by 0.8 to 80.5 mV (`vmem_mv`), most at `fs_hv_hot` and `ss_lv_hot`, where the gates keep up to 16 mV of their difference at the `CLK` rise. At `ss_lv_hot` the input plates are short of the input by up to 218 mV at the `CLK` rise on a -575 mV input (`vplate_err_mv`), so they carry 62 % of it.
+- The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout.
+- Kickback. The plates now sample, so at the slow corners they are still moving when the hold starts, and the kickback grows with the input (up to 56.5 mV at `ss_lv_hot` for a ±600 mV input, 5.5 to 37.9 mV over the corners for the inputs 1 mV from a level), where the switches that hardly conducted before gave 30.6 to 47.6 mV. With the hold from 0.3 ns after the `CLK` rise it is 4.9 mV at most.
+- Delay. The wiring on `DX`/`DY` (50.7 and 46.8 fF) and on `LP`/`LN` (19.9 and 19.0 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.65 to 0.67 V (`ss_lv_cold`) and 0.58 to 0.59 V (`ss_lv_hot`).
+- The current rose by 37 to 57 uA at every corner with the larger booster capacitor, its driver and the equalisers on `CLKD`.
 - The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.
 
 ## Attempts
@@ -223,7 +231,7 @@ cur7 moved the systematic offset to 2.5 mV at `fs_hv_hot`, which its 1 um hold d
 
 ### Device voltage
 
-Front end B takes `MBNS` (drain to source) and the switch gate to body to 1.925 V at `ff_hv_cold`, just after the `CLK` rise. str1 (booster capacitor 2.5 x 2.5 um) gave 1.758 V but left the 0.89 V plate at 0.720 V after one sampling phase at `ss_lv_cold` (0.813 V before), and str2 (a 2/0.35 clamp on `BS`) 1.756 V with the plate at 0.771 V. The clamp of version 1, a 1/0.35 pMOS on `GS`, gives 1.784 V, 16 mV under the rating, and costs 0.04 V of `GS` at `ss_lv_cold`. The row is met, with little margin.
+Front end B takes `MBNS` (drain to source) and the switch gate to body to 1.925 V at `ff_hv_cold`, just after the `CLK` rise. str1 (booster capacitor 2.5 x 2.5 um) gave 1.758 V but left the 0.89 V plate at 0.720 V after one sampling phase at `ss_lv_cold` (0.813 V before), and str2 (a 2/0.35 clamp on `BS`) 1.756 V with the plate at 0.771 V. The clamp, a 1/0.35 pMOS on `GS`, gave 1.784 V on the schematic of version 1 as first drawn, 16 mV under the rating, and cost 0.04 V of `GS` at `ss_lv_cold`. That booster lost most of its lift to the extracted wiring, and the one now drawn is sized for that load (see the circuit notes).
 
 ### Kickback
 
