@@ -136,7 +136,7 @@ The outer ring measures 66.7 um by 47.0 um (the LEF's size), and `signoff run` g
 
 ### Figures after extraction
 
-From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8aa1bf9 (`doc/runtime.md`), every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml -j 6` on the same tree gave the same figures.
+From `taskset -c 0,1 bash .ci/run` on a clean clone of commit d1215ce (`doc/runtime.md`), every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. The same run on commit 8aa1bf9 and `signoff run signoff/comparator.toml -j 6` on that tree gave the same figures, the device-voltage row there held at `ff_hv_cold` alone.
 
 | Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `memory` (mV) | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
 |---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 8aa1bf9 (`doc/runt
 |---|---|---|
 | `offset_sigma_*`, 40 samples at tt | 9.86, 10.99, 13.87 mV at +75, +225, +375 mV; 9.75, 10.86, 14.50 mV at -75, -225, -375 mV | 6 mV |
 | `decision_delay` | 1.783 to 1.798 ns at `ss_lv_cold` with the input 1 mV above the threshold, and no decision within the compare phase 1 mV below it or at either side at `ss_lv_hot` | 1.2 ns |
-| `device_voltage`, every corner | 1.620 to 1.750 V, met, the highest at `ss_lv_cold` and each at a `CLK` rise (`signoff sim signoff/comparator.toml stress` at the seven corners on the same tree; the run above held `ff_hv_cold` alone, 1.729 V) | 1.8 V |
+| `device_voltage`, every corner | 1.620 to 1.750 V, met, the highest at `ss_lv_cold` and each at a `CLK` rise | 1.8 V |
 | `area` | 3155.1 um2 | 1500 um2 |
 
 - Memory. `GS` stays at 1.44 to 1.59 V while `CLK` is low at every corner, against 0.71 to 1.20 V with the booster of commit f87bbf9. The thresholds after a full-scale input of either sign differ by 0.8 to 80.5 mV (`vmem_mv`), most at `fs_hv_hot` and `ss_lv_hot`, where the gates keep up to 16 mV of their difference at the `CLK` rise. At `ss_lv_hot` the input plates are short of the input by up to 218 mV at the `CLK` rise on a -575 mV input (`vplate_err_mv`), so they carry 62 % of it.
