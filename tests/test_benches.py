@@ -14,7 +14,8 @@ SIGNOFF = shutil.which("signoff")
 
 
 def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
-               slope: float = 0.0, kicks: tuple[float, float] = (0.0, 0.0), memory: float = 0.0) -> str:
+               slope: float = 0.0, kicks: tuple[float, float] = (0.0, 0.0), memory: float = 0.0,
+               without: tuple[str, ...] = ()) -> str:
     """Run one bench on a behavioural comparator and return its run log."""
     if SIGNOFF is None:
         pytest.fail("signoff is not on the path")
@@ -30,6 +31,8 @@ def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
     )
     win, lose = ("OUTN", "OUTP") if swapped else ("OUTP", "OUTN")
     template = (CASES / "bench_comparator.spice").read_text()
+    # a garbled model: the lines of the named elements taken out
+    template = "".join(line for line in template.splitlines(keepends=True) if line.split(" ", 1)[0] not in without)
     (project / "cells" / "comparator.spice").write_text(
         template.format(offset=offset, slope=slope, memory=memory, win=win, lose=lose,
                         kickp=kicks[0], kickn=kicks[1]))
@@ -207,3 +210,10 @@ def test_memory_reports_the_gs_level_and_what_sampling_leaves(tmp_path):
     shortfalls = [100 * (level - 0.2) for level in (0.075, 0.225, 0.375, -0.075, -0.225, -0.375) for _ in range(2)]
     assert [float(v) for v in _values(log, "vplate_err_mv", 12)] == pytest.approx(shortfalls, abs=0.01)
     assert [float(v) for v in _values(log, "vgate_mv", 12)] == pytest.approx([5.0] * 12, abs=0.01)
+
+
+def test_memory_without_gs_prints_no_gs_figure(tmp_path):
+    log = _run_bench(tmp_path, "memory", 0.003, memory=0.04, without=("BGS", "RGS"))
+    assert re.findall(r"^vgs_sample_v = (.*)$", log, re.M) == [""] * 12
+    thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
+    assert thresholds[0::2] == pytest.approx([43.0] * 6, abs=0.2)

@@ -165,7 +165,7 @@ From `taskset -c 0,1 bash .ci/run` on a clean clone of commit d1215ce (`doc/runt
 
 ## Attempts
 
-Every attempt below is a sizing file in `studies/comparator_v1/attempts/`, and `make -f studies/comparator_v1/Makefile ATTEMPT=NAME CASE` runs it (cases `offset`, `cm`, `kickback`, `delay`, `current`, `offset_mc` and `stress`, at the corners given in the Makefile). Unless a row says otherwise, the figures were made with `signoff sim` on the schematic, through a configuration equal to `studies/comparator_v1/attempts.toml`. Attempts os1 to os4, cm1 to cm6 and cur1 to cur8 used the testbenches of commit b154de1. Attempts m1 to m3, f2 to f4 and kb1 to kb5 used those of commit 9283b18, whose `offset`, `offset_mc` and `cm` searches take a 50 ps step, which moves a threshold by 0.32 mV at most, and whose `kickback` prints the same binding figure. Sigma figures marked "seed 11" use `--samples 20 --seed 11` and are about 10 % lower than those of the fixed seeds of `signoff run` for the same sizing.
+Every attempt below is a sizing file in `studies/comparator_v1/attempts/`, and `make -f studies/comparator_v1/Makefile ATTEMPT=NAME CASE` runs it (cases `offset`, `cm`, `kickback`, `delay`, `current`, `offset_mc` and `stress`, at the corners given in the Makefile). Unless a row says otherwise, the figures were made with `signoff sim` on the schematic, through a configuration equal to `studies/comparator_v1/attempts.toml`. Attempts os1 to os4, cm1 to cm6 and cur1 to cur8 used the testbenches of commit b154de1. Attempts m1 to m3, f2 to f4 and kb1 to kb5 used those of commit 9283b18, whose `offset`, `offset_mc` and `cm` searches take a 50 ps step, which moves a threshold by 0.32 mV at most, and whose `kickback` prints the same binding figure. Sigma figures marked "seed 11" use `--samples 20 --seed 11` and are about 10 % lower than those of the fixed seeds of `signoff run` for the same sizing. In these tables "version 1" is the sizing of commit 821e6ef, before the booster was resized and the gate equalisers were added.
 
 ### Offset sigma and delay
 
