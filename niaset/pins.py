@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import bisect
-import re
 from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path

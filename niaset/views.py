@@ -5,12 +5,14 @@ from pathlib import Path
 
 from niaset.layout.geometry import LayoutError
 from niaset.layout.magic import run_magic
+from niaset.pins import check_lef
 
 DONE = "VIEWS-DONE"
 
 
 def lef_script(cell: str, lef: Path) -> str:
-    # -hide covers everything but the pins with obstructions, as a block's abstract should
+    # -hide covers everything but the pins with obstructions; each pin is the metal3 wire under
+    # its port label, which runs out to the cell edge
     return "\n".join(["drc off", f"load {cell} -silent", "select top cell",
                       f"lef write {lef} -hide", f"puts stdout {DONE}", "quit -noprompt"]) + "\n"
 
@@ -30,4 +32,7 @@ def write_lef(cell: str, layout_dir: Path, out_dir: Path) -> Path:
     run_magic(script, layout_dir, DONE)
     if not lef.is_file() or "MACRO " + cell not in lef.read_text():
         raise LayoutError(f"Magic wrote no LEF macro {cell} to {lef}")
+    problems = [f"{report.pin}: {problem}" for report in check_lef(lef, cell) for problem in report.problems]
+    if problems:
+        raise LayoutError(f"{lef} has pins that a router cannot use:\n" + "\n".join(problems))
     return lef

@@ -222,6 +222,36 @@ def test_capacitors_lie_inside_the_outer_ring_without_touching(built):
             assert not a.box.grown(400).overlaps(b.box), (a.name, b.name)
 
 
+# PORTS
+def test_every_port_is_labelled_on_a_metal3_stub_at_the_cell_edge(sizing, built):
+    lay, _, drawing = built
+    outer = lay.plan.outer
+    assert sorted(name for name, _, _ in drawing.labels) == sorted(sizing["ports"])
+    stubs = {}
+    for name, layer, rect in drawing.labels:
+        assert layer == "m3" and rect.width == 330 and rect.height == 480, name
+        assert rect.y1 == outer.y1 or rect.y0 == outer.y0, name
+        assert any(painted.x0 <= rect.x0 and rect.x1 <= painted.x1 and painted.y0 <= rect.y0
+                   and rect.y1 <= painted.y1 for painted in drawing.paint["m3"]), name
+        stubs[name] = rect
+    # the outputs are routed as images, their pins with them
+    assert stubs["OUTN"].x0 == 2 * lay.axis - stubs["OUTP"].x1
+
+
+def test_port_stubs_continue_along_metal3(built):
+    # a via at the outermost row would leave a stub under metal3's minimum area
+    _, routing, _ = built
+    nodes = routing.nodes
+    for net, edges in routing.edges.items():
+        for a, b in edges:
+            for stub, row in ((a, b), (b, a)):
+                if nodes[stub].kind != "edge":
+                    continue
+                assert nodes[row].layer == "m3", net
+                onward = [other for pair in edges if row in pair for other in pair if other not in (row, stub)]
+                assert onward and all(nodes[n].layer == "m3" for n in onward), net
+
+
 # SCRIPT
 def test_script_draws_every_finger_and_labels_every_port(sizing, built):
     lay, _, drawing = built

@@ -49,7 +49,8 @@ def _covered(layers, hole=None):
             shapes.append((layer, 0, 0, 10, 10))
         else:
             x0, y0, x1, y1 = hole
-            shapes += [(layer, 0, 0, 10, y0), (layer, 0, y1, 10, 10), (layer, 0, y0, x0, y1), (layer, x1, y0, 10, y1)]
+            shapes += [(layer, 0, 0, 10, y0), (layer, 0, y1, 10, 10),
+                       (layer, 0, y0, x0, y1), (layer, x1, y0, 10, y1)]
     return shapes
 
 
@@ -106,7 +107,8 @@ def test_channel_to_the_edge_on_the_pins_layer(tmp_path, tech, gap, ok):
     # narrow obstructions either side of a channel from the pin to the left edge, and one
     # behind the pin; a 0.14 um wire needs 0.14 um of space on both sides
     y0 = 5 - gap / 2
-    obs = [("met2", 0, y0 - 1, 6, y0), ("met2", 0, y0 + gap, 6, y0 + gap + 1), ("met2", 6, y0 - 1, 7, y0 + gap + 1)]
+    obs = [("met2", 0, y0 - 1, 6, y0), ("met2", 0, y0 + gap, 6, y0 + gap + 1),
+           ("met2", 6, y0 - 1, 7, y0 + gap + 1)]
     obs += _covered(["li1", "met1", "met3", "met4"])
     problems = _problems(_lef(tmp_path, [("met2", 4.8, 4.8, 5.2, 5.2)], obs), tech)
     assert (problems == []) == ok, problems
@@ -172,7 +174,8 @@ def test_rect_with_three_numbers_fails():
     ("MACRO comparator\n  SIZE 1 BY 1 ;\n", "not closed"),
     ("MACRO comparator\n  SIZE 1 BY x ;\nEND comparator\n", "'x' is not a number"),
     ("MACRO comparator\n  CLASS BLOCK ;\nEND comparator\n", "has no size"),
-    ("MACRO comparator\n  SIZE 1 BY 1 ;\n  PIN A\n    POLYGON 0 0 1 1 ;\n  END A\nEND comparator\n", "cannot read"),
+    ("MACRO comparator\n  SIZE 1 BY 1 ;\n  PIN A\n    POLYGON 0 0 1 1 ;\n  END A\nEND comparator\n",
+     "cannot read"),
 ])
 def test_garbled_lef_fails(tmp_path, text, message):
     path = tmp_path / "bad.lef"
@@ -188,9 +191,6 @@ def test_pin_without_shapes_fails(tmp_path, tech):
 
 
 # THE HAND-OVER VIEW
-# Listed miss (issue 23): the committed view's pins are the slivers under Magic's port
-# labels, and every pin but VSS lies in a hole of the obstructions.
-@pytest.mark.xfail(strict=True, reason="listed miss: the comparator's LEF pins are too narrow or cannot be reached")
 def test_every_pin_of_the_comparator_view_is_legal_and_reached(tech):
     reports = pins.pin_reports(pins.read_lef(VIEW, "comparator"), tech)
     assert sorted(r.pin for r in reports) == sorted(["VDD", "VSS", "CLK", "INP", "INN", "REFP", "REFN", "VCM",

@@ -50,8 +50,8 @@ def build(sizing, variants: dict) -> tuple[Layout, Routing, Drawing]:
         for tie in block.ties:
             drawing.add("m1", tie)
     draw_ring(drawing, plan.outer, "n")
-    metal = draw_routes(drawing, routing)
-    place_labels(drawing, plan, metal)
+    draw_routes(drawing, routing)
+    place_labels(drawing, plan, routing)
     return layout, routing, drawing
 
 

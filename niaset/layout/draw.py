@@ -153,23 +153,20 @@ def _fill_notches(drawing: Drawing, per_track) -> None:
 
 
 # LABELS
-def place_labels(drawing: Drawing, plan: Plan, metal: dict[str, list[tuple[str, Rect]]]) -> None:
-    ring_for: dict[str, Rect] = {plan.ring_net: plan.outer}
-    for block in plan.blocks:
-        if block.ring is not None:
-            ring_for.setdefault(block.ring_net, block.ring)
+def place_labels(drawing: Drawing, plan: Plan, routing: Routing) -> None:
+    """Each port's label covers its stub from the outermost metal3 row to the cell edge, which
+    is the pin of the LEF view."""
+    nodes = routing.nodes
     for port in plan.ports:
-        if port in ring_for:
-            ring = ring_for[port]
-            y = ring.cy // GRID * GRID
-            drawing.labels.append((port, "m1", Rect(ring.x0, y - 85, ring.x0 + RING_WIDTH, y + 85)))
-            continue
-        shapes = [r for layer, r in metal.get(port, []) if layer == "m2" and r.width and r.height]
-        if not shapes:
-            raise LayoutError(f"port {port} has no wiring to carry its label")
-        # a via1 pad, the smallest shape that is never empty
-        rect = min(shapes, key=lambda r: (r.width * r.height, r.x0, r.y0))
-        drawing.labels.append((port, "m2", rect))
+        stubs = [nodes[n] for n in routing.paths.get(port, ()) if nodes[n].kind == "edge"]
+        if len(stubs) != 1:
+            raise LayoutError(f"port {port} reaches the cell edge {len(stubs)} times, not once")
+        stub = stubs[0]
+        if stub.y > plan.outer.cy:
+            rect = Rect(stub.x - M3_HALF, plan.outer.y1 - ROW, stub.x + M3_HALF, plan.outer.y1)
+        else:
+            rect = Rect(stub.x - M3_HALF, plan.outer.y0, stub.x + M3_HALF, plan.outer.y0 + ROW)
+        drawing.labels.append((port, "m3", rect))
 
 
 # SCRIPT

@@ -169,7 +169,7 @@ def _terminals(plan: Plan, rows: list[int]) -> list[tuple[Terminal, list[_Spot],
     return found
 
 
-def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
+def build_graph(plan: Plan, mirror=None) -> tuple[Graph, list[Terminal]]:
     graph = Graph()
     rows = [k for k in range(plan.rows) if 0 < k * ROW < plan.outer.y1]
     columns = plan.columns
@@ -192,11 +192,24 @@ def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
                 index[key] = graph.add(node)
                 m2_rows.setdefault(k, []).append(index[key])
     m3_cols: dict[int, list[int]] = {}
+    stubs: dict[str, list[int]] = {"bottom": [], "top": []}
     for j, x in enumerate(columns):
         for k in rows:
             if not _blocked_m3(x, k * ROW, plan):
                 index[("m3", j, k)] = graph.add(Node("m3", j, k * ROW, x, k * ROW, VIA3_M3_LONG))
                 m3_cols.setdefault(j, []).append(index[("m3", j, k)])
+        # port stubs: a metal3 wire from the outermost row to the cell edge
+        for side, k, y in (("bottom", rows[0], plan.outer.y0 + M3_HALF),
+                           ("top", rows[-1], plan.outer.y1 - M3_HALF)):
+            if ("m3", j, k) not in index or _blocked_m3(x, y, plan):
+                continue
+            stub = graph.add(Node("m3", j, y, x, y, M3_HALF, "edge"))
+            graph.link(stub, index[("m3", j, k)], abs(k * ROW - y))
+            if side == "bottom":
+                m3_cols[j].insert(0, stub)
+            else:
+                m3_cols[j].append(stub)
+            stubs[side].append(stub)
     m4_rows: dict[int, list[int]] = {}
     for k in rows:
         if k % 2:
@@ -267,6 +280,8 @@ def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
                         graph.near[b].append(a)
 
     terminals = []
+    for port in plan.ports:
+        terminals.append(Terminal(port, f"{port}.edge", _edge_spots(graph, stubs, port, wanted, mirror)))
     for terminal, spots, reach in wanted:
         for i, spot in enumerate(spots):
             node = index[(spot.layer, spot.row, spot.x, spot.net)]
@@ -275,6 +290,25 @@ def build_graph(plan: Plan) -> tuple[Graph, list[Terminal]]:
                 terminal.reach[node] = reach[i]
         terminals.append(terminal)
     return graph, terminals
+
+
+def _edge_spots(graph: Graph, stubs: dict[str, list[int]], port: str, wanted, mirror) -> list[int]:
+    """Stubs where a port may leave the cell. A port with a partner net leaves on its own
+    side of the axis, from a column whose image is free as well, so that the two pins are
+    mirror images where the routing allows."""
+    spots = stubs["bottom"] + stubs["top"]
+    if mirror is None or mirror.nets.get(port, port) == port:
+        return spots
+    xs = [spot.x for _terminal, found, _reach in wanted for spot in found if spot.net == port]
+    if not xs:
+        return spots
+    axis = mirror.axis
+    left = sum(xs) / len(xs) < axis
+    at = {(graph.nodes[n].y, graph.nodes[n].x) for n in spots}
+    nodes = graph.nodes
+    own_side = [n for n in spots
+                if (nodes[n].x <= axis - MIRROR_MARGIN if left else nodes[n].x >= axis + MIRROR_MARGIN)]
+    return [n for n in own_side if (nodes[n].y, 2 * axis - nodes[n].x) in at]
 
 
 def _ring_spots(ring: Rect, rows: list[int], net: str) -> list[_Spot]:
@@ -452,7 +486,9 @@ class Router:
                 target = nodes[m]
                 if target.kind == "captop" and self.pin_owner[m] != net:
                     continue
-                next_fresh = via and target.layer == "m3"
+                if target.kind == "edge" and fresh:
+                    continue  # so does a port stub, which ends at the cell edge
+                next_fresh = (via and target.layer == "m3") or nodes[n].kind == "edge"
                 g2 = g + step + cost_of(m)
                 if g2 == float("inf"):
                     continue
@@ -663,7 +699,7 @@ def route(plan: Plan, reserve: int = RESERVED_COST, mirror=None, pairs=()) -> Ro
     ``mirror`` (the floorplan's Layout) gives the axis and the partner nets, and
     ``pairs`` the pairs to be drawn as mirror images about it first.
     """
-    graph, terminals = build_graph(plan)
+    graph, terminals = build_graph(plan, mirror)
     router = Router(graph, terminals, reserve)
     if mirror is not None and pairs:
         router.mirror_pairs(pairs, mirror.axis, mirror.nets)

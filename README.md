@@ -21,7 +21,7 @@ Both create `.venv` with Python 3.11 and install niaset into it the first time. 
 
 `netlist` and `layout` check the sizing file first and stop with one `niaset: error: ...` line and no file written if it is wrong. The check knows each kit device's smallest sizes, the native `nfet_03v3_nvt`'s nine W/L bins, and which bodies are allowed: an nMOS body is `VSS` or the net of a `pwell` entry under `wells`, a pMOS body is `VDD` or the net of an `nwell` entry, and a native body is `VSS`. The netlist is generated, so edit the sizing file and not `cells/comparator.spice`.
 
-`niaset layout` draws the sizing in Magic from the floorplan table in `niaset/layout/floorplan.py` (blocks, rows, mirror rules and where the capacitors lie), places every device with the kit's Magic device generators, routes, and writes `build/comparator/comparator.gds`. `niaset views` writes the LEF abstract from that layout; `views/comparator.lef` is its committed copy, which sign-off compares with a fresh one. `niaset.netcap` sums the extracted wiring capacitance of each net of a netlist that `signoff extract` writes and compares matched pairs.
+`niaset layout` draws the sizing in Magic from the floorplan table in `niaset/layout/floorplan.py` (blocks, rows, mirror rules and where the capacitors lie), places every device with the kit's Magic device generators, routes, and writes `build/comparator/comparator.gds`. Every port leaves the cell on a metal 3 stub at its top or bottom edge, which is the port's pin. `niaset views` writes the LEF abstract from that layout and stops with an error if a pin is narrower than its layer's minimum width or if no wire of minimum width and spacing can reach it from outside the cell (`niaset/pins.py`, with the kit's technology LEF). `views/comparator.lef` is its committed copy, which sign-off compares with a fresh one. `niaset.netcap` sums the extracted wiring capacitance of each net of a netlist that `signoff extract` writes and compares matched pairs.
 
 Sign-off extracts capacitance only (`parasitics = "c"`), though the statement asks for RC extraction. With `"rc"` Magic's extraction runs and LVS passes, but on the first floorplan of this issue the netlist held 7753 resistors, 2753 of them above 1 MOhm, and one `current` run at tt had not ended after 26.5 minutes of processor time against 67 s with `"c"`, which puts the whole run far beyond the 60-minute CI limit on two cores. The testbenches simulate Magic's netlist with each device's parallel fingers joined into one `m=N mult=N` instance (`make extract`, `niaset.fingers`), which halves their time and keeps every wiring capacitance; `doc/comparator.md` says what was run and how the two netlists compare.
 
