@@ -20,12 +20,12 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - R2
      - A preamplifier whose gates sit on the 200 fF node kicks it by 31 to 93 mV.
      - breaks a binding row
-     - The sampled node only touches the plate switches. In version 1 the kickback with the hold from 0.3 ns after the ``CLK`` rise is 1.7 mV at most on the schematic and 4.9 mV after extraction, but the binding hold from 0.5 ns before the rise gives 2.2 to 34.1 mV on the schematic and 5.5 to 56.5 mV after extraction, from plates that are still settling (S5). Still open.
+     - The sampled node only touches the plate switches. In version 1 the kickback with the hold from 0.3 ns after the ``CLK`` rise is 1.7 mV at most on the schematic and 9.1 mV after extraction (where the output ``OUTP`` couples to the wire of ``INP``), but the binding hold from 0.5 ns before the rise gives 2.2 to 34.1 mV on the schematic and 7.3 to 55.0 mV after extraction, from plates that are still settling (S5). Still open.
      - ``kickback`` row in ``signoff run`` (``vkick_mv``, with ``vkick_early_mv`` printed beside it)
    * - R3
      - An inverter-pair latch at ``ss_lv_cold`` regenerates in weak inversion and takes 1.5 to 2.1 ns.
      - breaks a binding row
-     - Version 1 regenerates on native nMOS, whose threshold is near 0 V at ``ss_lv_cold``, in a double-tail second stage released by the preamplifier (N1). On the schematic it decides in 1.19 to 1.21 ns at ``ss_lv_cold`` and takes 1.44 to 1.49 ns at ``ss_lv_hot``, where the hold devices release slowly; after extraction it decides only on one side of the threshold at ``ss_lv_cold``, in 1.78 to 1.80 ns. Still open.
+     - Version 1 regenerates on native nMOS, whose threshold is near 0 V at ``ss_lv_cold``, in a double-tail second stage released by the preamplifier (N1). On the schematic it decides in 1.19 to 1.21 ns at ``ss_lv_cold`` and takes 1.44 to 1.49 ns at ``ss_lv_hot``, where the hold devices release slowly; after extraction it makes no decision within the compare phase 1 mV from the threshold at ``ss_lv_cold`` and takes 1.89 to 1.92 ns where it decides at ``ss_lv_hot``. Still open.
      - ``decision_delay`` row at ``ss_lv_cold`` and ``ss_lv_hot``
    * - R4
      - The sizing formula applied 2/(WL) to a pair coefficient again, so predictions were 1.41 times the Monte Carlo.
@@ -75,7 +75,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - C3
      - Plate switches at 0.6 V have almost no drive at ``ss_lv_cold``.
      - breaks a binding row
-     - Version 1 has no ``VCM`` switch: native shorts, which need no booster, join the plates. The input switches are transmission gates with a boosted nMOS, and a clamp and the booster's size keep it within the 1.8 V rating after extraction (1.750 V at most, ``ss_lv_cold``). The 0.89 V plate still settles slowly at ``ss_lv_cold`` (S5), and the delay, kickback and current rows are open.
+     - Version 1 has no ``VCM`` switch: native shorts, which need no booster, join the plates. The input switches are transmission gates with a boosted nMOS, and a clamp and the booster's size keep it within the 1.8 V rating after extraction (1.781 V at most, ``ss_lv_cold``). The 0.89 V plate still settles slowly at ``ss_lv_cold`` (S5), and the delay, kickback and current rows are open.
      - ``delay``, ``kickback`` and ``current`` rows; ``device_voltage`` row of ``signoff/comparator.toml`` (printed)
    * - C4
      - A ``VCMI`` stack leaves under 0.1 V for its current source at ``ss_lv_cold``, and an ideal ``IBIAS`` hides it.
@@ -90,7 +90,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - N2
      - A latch whose cross-coupled pair sits beside its input devices decides before the preamplifier has a signal, so its own mismatch sets the decision and 39 of 40 samples fall outside the ±50 mV search window.
      - breaks a binding row
-     - In version 1 the second stage is released by the preamplifier itself, through hold devices gated by ``DX`` and ``DY``, so it cannot decide before the preamplifier has a signal. Every sample falls inside the ±50 mV window, and the sigma is 9.2 to 10.3 mV in 40 samples on the schematic and 9.8 to 14.5 mV after extraction, set on the schematic of commit 821e6ef by the cross-coupled pMOS and the hold devices (S6). Still open.
+     - In version 1 the second stage is released by the preamplifier itself, through hold devices gated by ``DX`` and ``DY``, so it cannot decide before the preamplifier has a signal. Every sample falls inside the ±50 mV window, and the sigma is 9.2 to 10.3 mV in 40 samples on the schematic and 9.4 to 13.6 mV after extraction, set on the schematic of commit 821e6ef by the cross-coupled pMOS and the hold devices (S6). Still open.
      - ``offset_mc`` rows
    * - N3
      - A pair tail switched off in reset lets the source node float 0.3 V high, which couples through the gate capacitance onto the floating gates at the start of every compare phase.
@@ -126,7 +126,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - The lift forms the quad's channels while ``DX``/``DY`` float, so ``DX`` rises to 1.74 V at ``ff_hv_cold``.
      - degrades
      - In B the plate transfer comes while the precharge still holds ``DX`` and ``DY``, and an equaliser ties them together until ``PCH`` rises. In version 1 ``DX`` and ``DY`` peaked at 1.258 V at ``ff_hv_cold`` on the schematic of commit 821e6ef, where a pMOS clamp on the booster node ``GS`` brought the highest voltage across a 1.8 V device from 1.93 V to 1.784 V. The booster is now sized for its extracted load (row M1).
-     - ``device_voltage`` row of ``signoff/comparator.toml`` (``benches/stress.sp`` with ``niaset.device_voltage``), gating after extraction at every corner: 1.750 V at most
+     - ``device_voltage`` row of ``signoff/comparator.toml`` (``benches/stress.sp`` with ``niaset.device_voltage``), gating after extraction at every corner: 1.781 V at most
    * - S1
      - The two cut devices of a tail stacked in opposite order in the two tails load ``DX`` and ``DY`` differently once the pairs sit at different levels, so the threshold moved in proportion to the level (-17.7, -51.5 and -92.9 mV at +75, +225 and +375 mV, tt).
      - breaks a binding row

@@ -22,7 +22,7 @@ Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um 
 
 | Part | Devices | Note |
 |---|---|---|
-| Switch booster | MIM 5 x 5 um from `CLKB` to `BS`, recharge pMOS 2/0.35 from `VDD` and transfer pMOS 2/0.35 to `GS` in their own n-well on `BS`, `nfet_01v8_lvt` 1/0.15 pulling `GS` low while `CLK` is high | `GS` 1.44 to 1.59 V while `CLK` is low, after extraction |
+| Switch booster | MIM 5 x 5 um from `CLKB` to `BS`, recharge pMOS 2/0.35 from `VDD` and transfer pMOS 2/0.35 to `GS` in their own n-well on `BS`, `nfet_01v8_lvt` 1/0.15 pulling `GS` low while `CLK` is high | `GS` 1.48 to 1.61 V while `CLK` is low, after extraction |
 | Booster driver | `XC1`, the `CLK` inverter that makes `CLKB`, 6/0.15 and 12/0.35 | also drives `CLKD` and the shorts' inverter |
 | Booster clamp | `pfet_01v8_lvt` 1/0.35, source on `GS`, gate and drain on `VDD` | conducts only where `GS` exceeds `VDD` by a pMOS threshold |
 | Gate equalisers | `pfet_01v8_lvt` 4/0.35 x2 on `CLKD` from `GINP` to `GINN` and from `GREFP` to `GREFN` | |
@@ -81,7 +81,7 @@ These figures are those of the schematic of commit 8aa1bf9, from `signoff sim si
 |---|---|---|
 | `offset_sigma_*`, 40 samples at tt | 9.25, 9.71, 10.34 mV at +75, +225, +375 mV; 9.15, 9.39, 9.75 mV at -75, -225, -375 mV | 6 mV |
 | `decision_delay` | 1.193 to 1.206 ns at `ss_lv_cold`, 1.440 to 1.489 ns at `ss_lv_hot` | 1.2 ns |
-| `device_voltage` (the project's own row) | 1.979 V at `ff_hv_cold` (the booster's transfer pMOS, gate to source), against 1.750 V at most after extraction, at `ss_lv_cold` (see the circuit notes) | 1.8 V |
+| `device_voltage` (the project's own row) | 1.979 V at `ff_hv_cold` (the booster's transfer pMOS, gate to source), against 1.781 V at most after extraction, at `ss_lv_cold` (see the circuit notes) | 1.8 V |
 
 A `cm` value is missing where the threshold at 0.5 or 0.7 V moves by more than the ±20 mV search window from the one at 0.6 V. Where the delay is measured, the `DX`/`DY` common mode stops at 0.65 V (`ss_lv_cold`) and 0.57 V (`ss_lv_hot`) and falls by 13 to 37 mV over the last 0.5 ns, so the cut holds both nodes above the quad's triode edge. The targets that this schematic was sized against (1.05 ns, 5 mV sigma, ±2 mV systematic, ±1.5 mV common mode, 3 mV kickback, 120 uA) leave room for extraction, and only the systematic offset meets its target.
 
@@ -89,7 +89,7 @@ The delay testbench was checked once against a waveform dump on version 0, the c
 
 ## Layout
 
-`niaset layout comparator` writes a Magic script that places every finger with the kit's device generators (`nf 1`, no guard ring of the generator's), draws the rings, wells, wiring and port labels itself, and writes `build/comparator/comparator.gds`. The code is `niaset/layout/`: `floorplan.py` (the table and the mirror rules), `blocks.py` (fingers, bands and rings), `route.py` (wiring), `draw.py` (shapes and the script) and `magic.py`.
+`niaset layout comparator` writes a Magic script that places every finger with the kit's device generators (`nf 1`, no guard ring of the generator's), draws the rings, wells, wiring and port labels itself, and writes `build/comparator/comparator.gds`. Every port is routed to a metal 3 stub at the top or bottom edge of the cell, and the label on that stub makes it the port's pin in the LEF view. The code is `niaset/layout/`: `floorplan.py` (the table and the mirror rules), `blocks.py` (fingers, bands and rings), `route.py` (wiring), `draw.py` (shapes and the script) and `magic.py`.
 
 ### Floorplan
 
@@ -108,22 +108,22 @@ The table in `niaset/layout/floorplan.py` lists every block with its bands and e
 
 ### Wiring and mirrored nets
 
-The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none. The nominal sizing settles at the second try, with the matched pairs alone mirrored, in 23 passes, so `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN` and `OUTP`/`OUTN` are drawn as mirror images and the plate and tail nets are not. `DX` and `DY` are never images: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). The clock nets were tried as their own mirror images too, and no routing settled. The gate equalisers were also placed beside the tail devices of `latch_p`, next to the axis and in the reset blocks (`niaset.layout.build` alone, not kept); none of these settled at the first try either, and each drew fewer mirrored pairs or a larger cell.
+The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none. The nominal sizing settles at the second try, with the matched pairs alone mirrored, in 20 passes, so `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN` and `OUTP`/`OUTN` are drawn as mirror images and the plate and tail nets are not. A port with a partner net leaves the cell on its own side of the axis, so the pins of `OUTP` and `OUTN` are mirror images too. The input ports are not routed as images, and the wire that takes `INP` to its pin runs beside the column of `OUTP` for 7.7 um (1.02 fF between the two, against 0.09 fF between `INN` and `OUTN`). `DX` and `DY` are never images: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). The clock nets were tried as their own mirror images too, and no routing settled. The gate equalisers were also placed beside the tail devices of `latch_p`, next to the axis and in the reset blocks (`niaset.layout.build` alone, not kept); none of these settled at the first try either, and each drew fewer mirrored pairs or a larger cell.
 
-Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on commit 8aa1bf9. The sum over all nets, 644.57 fF, equals the `comparator.wiring_fF` figure of `signoff run` (644.572 fF).
+Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on commit 1641417. The sum over all nets, 657.73 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
 
 | Pair | Net (fF) | Partner (fF) | Difference | Mirrored |
 |---|---|---|---|---|
-| `GINP` / `GINN` | 38.18 | 37.41 | 2.01 % | yes |
-| `GREFP` / `GREFN` | 38.77 | 38.20 | 1.48 % | yes |
-| `DX` / `DY` | 50.67 | 46.75 | 7.72 % | no |
-| `LP` / `LN` | 19.89 | 19.01 | 4.42 % | yes |
-| `OUTP` / `OUTN` | 4.23 | 4.28 | 1.03 % | yes |
-| `PINP` / `PINN` | 30.16 | 31.82 | 5.20 % | no |
-| `PREFP` / `PREFN` | 31.50 | 32.54 | 3.20 % | no |
-| `SA` / `SB` | 42.24 | 43.04 | 1.86 % | no |
+| `GINP` / `GINN` | 39.23 | 39.25 | 0.05 % | yes |
+| `GREFP` / `GREFN` | 39.01 | 38.26 | 1.92 % | yes |
+| `DX` / `DY` | 48.04 | 48.90 | 1.75 % | no |
+| `LP` / `LN` | 20.82 | 19.84 | 4.68 % | yes |
+| `OUTP` / `OUTN` | 6.09 | 5.34 | 12.32 % | yes |
+| `PINP` / `PINN` | 30.07 | 29.56 | 1.70 % | no |
+| `PREFP` / `PREFN` | 31.89 | 33.10 | 3.66 % | no |
+| `SA` / `SB` | 43.22 | 44.11 | 2.01 % | no |
 
-`GINP`/`GINN` and `LP`/`LN` miss the 2 % of the issue although their own wires are mirror images, so the difference lies in their neighbours, which are not all mirrored.
+`LP`/`LN` and `OUTP`/`OUTN` miss the 2 % of the issue although their own wires are mirror images, so the difference lies in their neighbours, which are not all mirrored. For `OUTP` it is mostly the wire of `INP` described above.
 
 ### Area
 
@@ -136,30 +136,30 @@ The outer ring measures 66.7 um by 47.0 um (the LEF's size), and `signoff run` g
 
 ### Figures after extraction
 
-From `taskset -c 0,1 bash .ci/run` on a clean clone of commit d1215ce (`doc/runtime.md`), every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. The same run on commit 8aa1bf9 and `signoff run signoff/comparator.toml -j 6` on that tree gave the same figures, the device-voltage row there held at `ff_hv_cold` alone.
+From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1641417, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml` on the same tree gave the same figures.
 
 | Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `memory` (mV) | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
 |---|---|---|---|---|---|---|
-| `tt` | -5.6 -6.4 -7.8 -5.0 -4.8 -4.9 | -28.3 to +12.3 | 6 | 30.2 | 4.36 | 327 to 332 |
-| `ss_lv_cold` | -0.5 -1.3 -1.8 +0.1 +0.9 +1.5 | -27.1 to +23.2 | 2 | 46.1 | 4.31 | 263 to 264 |
-| `ss_lv_hot` | -2.5 -2.9 -3.5 -2.0 -1.6 -1.4 | -47.1 to +40.8 | 2 | 56.5 | 4.88 | 326 to 328 |
-| `ff_hv_cold` | -6.5 -6.7 -7.6 -6.6 -6.9 -7.3 | -12.7 to -3.3 | 10 | 25.2 | 3.05 | 342 to 345 |
-| `ff_hv_hot` | -8.3 -9.3 -11.2 -7.9 -8.1 -8.9 | -22.5 to +2.9 | 12 | 40.7 | 3.86 | 458 to 469 |
-| `sf_lv_cold` | +2.3 +5.0 +8.0 -0.3 -1.9 -2.6 | -22.1 to +26.4 | 2 | 28.5 | 4.72 | 265 to 267 |
-| `fs_hv_hot` | -9.3 -10.8 -11.1 -8.1 -7.7 -3.2 | -55.7 to +35.7 | 11 | 28.5 | 4.74 | 472 to 483 |
+| `tt` | -5.2 -5.1 -5.5 -5.6 -6.0 -6.4 | -27.5 to +13.9 | 6 | 31.2 | 8.67 | 321 to 324 |
+| `ss_lv_cold` | -0.4 -0.1 +0.2 -0.8 -1.0 -0.8 | -30.3 to +22.5 | 2 | 45.6 | 8.91 | 259 to 260 |
+| `ss_lv_hot` | -1.1 -1.7 -1.6 -0.7 -0.0 +0.7 | -43.9 to +40.0 | 3 | 55.0 | 6.55 | 321 to 323 |
+| `ff_hv_cold` | -6.4 -5.6 -5.1 -7.3 -8.0 -8.6 | -12.7 to -1.8 | 10 | 22.1 | 8.41 | 338 to 343 |
+| `ff_hv_hot` | -5.8 -5.9 -6.6 -6.0 -6.4 -7.1 | -20.5 to +5.3 | 12 | 41.8 | 8.62 | 451 to 459 |
+| `sf_lv_cold` | -0.3 +1.5 +3.4 -2.1 -2.9 -2.6 | -22.1 to +21.3 | 6 | 30.7 | 9.11 | 260 to 263 |
+| `fs_hv_hot` | -7.5 -8.7 -10.0 -6.8 -6.5 -4.5 | -54.9 to +34.2 | 12 | 32.9 | 8.91 | 473 to 482 |
 | Limit | ±5 | ±75 | ±3 | 5 | none | 150 |
 
 | Row | After extraction | Limit |
 |---|---|---|
-| `offset_sigma_*`, 40 samples at tt | 9.86, 10.99, 13.87 mV at +75, +225, +375 mV; 9.75, 10.86, 14.50 mV at -75, -225, -375 mV | 6 mV |
-| `decision_delay` | 1.783 to 1.798 ns at `ss_lv_cold` with the input 1 mV above the threshold, and no decision within the compare phase 1 mV below it or at either side at `ss_lv_hot` | 1.2 ns |
-| `device_voltage`, every corner | 1.620 to 1.750 V, met, the highest at `ss_lv_cold` and each at a `CLK` rise | 1.8 V |
+| `offset_sigma_*`, 40 samples at tt | 9.47, 10.42, 13.04 mV at +75, +225, +375 mV; 9.40, 10.35, 13.65 mV at -75, -225, -375 mV | 6 mV |
+| `decision_delay` | no decision within the compare phase 1 mV either side of the threshold at `ss_lv_cold`; at `ss_lv_hot` 1.886 and 1.919 ns at two of eight points | 1.2 ns |
+| `device_voltage`, every corner | 1.635 to 1.781 V, met, the highest at `ss_lv_cold` and each at a `CLK` rise | 1.8 V |
 | `area` | 3155.1 um2 | 1500 um2 |
 
-- Memory. `GS` stays at 1.44 to 1.59 V while `CLK` is low at every corner, against 0.71 to 1.20 V with the booster of commit f87bbf9. The thresholds after a full-scale input of either sign differ by 0.8 to 80.5 mV (`vmem_mv`), most at `fs_hv_hot` and `ss_lv_hot`, where the gates keep up to 16 mV of their difference at the `CLK` rise. At `ss_lv_hot` the input plates are short of the input by up to 218 mV at the `CLK` rise on a -575 mV input (`vplate_err_mv`), so they carry 62 % of it.
+- Memory. `GS` stays at 1.48 to 1.61 V while `CLK` is low at every corner, against 0.71 to 1.20 V with the booster of commit f87bbf9. The thresholds after a full-scale input of either sign differ by 0.8 to 75.8 mV (`vmem_mv`), most at `fs_hv_hot` and `ss_lv_hot`, where the gates keep up to 15.5 mV of their difference at the `CLK` rise. At `ss_lv_hot` the input plates are short of the input by up to 204 mV at the `CLK` rise on a -575 mV input (`vplate_err_mv`), so they carry 65 % of it.
 - The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout.
-- Kickback. The plates now sample, so at the slow corners they are still moving when the hold starts, and the kickback grows with the input (up to 56.5 mV at `ss_lv_hot` for a ±600 mV input, 5.5 to 37.9 mV over the corners for the inputs 1 mV from a level), where the switches that hardly conducted before gave 30.6 to 47.6 mV. With the hold from 0.3 ns after the `CLK` rise it is 4.9 mV at most.
-- Delay. The wiring on `DX`/`DY` (50.7 and 46.8 fF) and on `LP`/`LN` (19.9 and 19.0 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.65 to 0.67 V (`ss_lv_cold`) and 0.58 to 0.59 V (`ss_lv_hot`).
+- Kickback. The plates now sample, so at the slow corners they are still moving when the hold starts, and the kickback grows with the input (up to 55.0 mV at `ss_lv_hot` for a ±600 mV input, 7.3 to 36.3 mV over the corners for the inputs 1 mV from a level), where the switches that hardly conducted before gave 30.6 to 47.6 mV. With the hold from 0.3 ns after the `CLK` rise it is 9.1 mV at most. The wire that takes `INP` to its pin couples 1.02 fF to `OUTP`, whose rise reaches the held input: at tt and `sf_lv_cold`, the same netlist without that capacitance gives 6.0 and 6.4 mV with the late hold instead of 8.7 and 9.1 mV, and 26.5 and 25.3 mV with the binding hold instead of 31.2 and 30.7 mV (runs outside signoff with the project's testbench).
+- Delay. The wiring on `DX`/`DY` (48.0 and 48.9 fF) and on `LP`/`LN` (20.8 and 19.8 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.65 to 0.66 V (`ss_lv_cold`) and 0.57 to 0.58 V (`ss_lv_hot`). Near the threshold the latch stalls, so which side of a level decides within the compare phase at 1 mV moves with small changes of the threshold. With the same testbench at 1, 2 and 5 mV from the threshold at `ss_lv_cold`, outside signoff, the decisions that come take 1.77 to 1.79, 1.71 to 1.74 and 1.61 to 1.65 ns.
 - The current rose by 37 to 57 uA at every corner with the larger booster capacitor, its driver and the equalisers on `CLKD`.
 - The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.
 
