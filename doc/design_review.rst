@@ -100,7 +100,7 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
    * - N4
      - After extraction the latch clock, made from six inverters, rises 1.7 ns after ``CLK`` instead of 0.67 ns, so no decision is read in time at any corner. The gate nodes also carry unequal wiring (28 to 36 fF).
      - breaks every binding row after extraction
-     - Version 1 has no latch clock chain: the hold devices' release is the latch's enable, so ``CLKB`` is the only internal clock net that the decision waits on. Version 1 is drawn from a floorplan table with mirrored blocks, and the gate nets ``GINP``/``GINN`` and ``GREFP``/``GREFN`` are routed as mirror images (26.45/26.41 and 28.09/27.26 fF). After extraction the decision still stalls at the ss corners, from the wiring on ``DX``/``DY`` and ``LP``/``LN``, and unequal couplings among the plate and gate nets give -25 to +2 mV of systematic offset at tt. Still open.
+     - Version 1 has no latch clock chain: the hold devices' release is the latch's enable, so ``CLKB`` is the only internal clock net that the decision waits on. Version 1 is drawn from a floorplan table with mirrored blocks, and the gate nets ``GINP``/``GINN`` and ``GREFP``/``GREFN`` are routed as mirror images (39.23/39.25 and 39.01/38.26 fF on commit 1641417). After extraction the decision still stalls at the ss corners, from the wiring on ``DX``/``DY`` and ``LP``/``LN``, and with one input held for two cycles from rest the systematic offset is -10.0 to +3.4 mV over the corners, its cause not analysed on this layout. Still open.
      - every row of ``signoff run`` after extraction; the pair capacitances from ``niaset.netcap`` in ``doc/comparator.md``
    * - V1
      - ``cm`` at the ±375 mV levels with the input at 0.5 or 0.7 V. With gate sampling each pair carries a 100 mV imbalance at threshold, and pairs 375 mV apart with different source voltages and body effect do not cancel it (+84/-65 mV at tt in the reviewer's probe).

@@ -2,7 +2,7 @@
 
 The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets the memory row (a decision right after a full-scale input of the other sign is right 75 mV from the threshold) and the device-voltage row, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row. The layout, the figures of both netlists and the attempts made on the rows are below.
+Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets the memory row (a decision right after a full-scale input of the other sign is right 75 mV from the threshold) and the device-voltage row, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it, and a decision right after a full-scale input of the other sign is right 20.5 mV from the threshold. The layout, the figures of both netlists and the attempts made on the rows are below.
 
 ## Ports
 
@@ -13,7 +13,7 @@ Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's 
 | `REFP`, `REFN` | input | reference, from a low-impedance source |
 | `VCM` | input | 0.6 V, feeds the tail keepers while `CLK` is low |
 | `IBIAS` | input | 10 uA sunk into a diode-connected nMOS 1/1; every testbench feeds it from a pMOS mirror |
-| `OUTP`, `OUTN` | output | both low in reset; `OUTP` rises when `INP - INN` exceeds `REFP - REFN` |
+| `OUTP`, `OUTN` | output | read at the end of the compare phase, where `OUTP` is high when `INP - INN` exceeds `REFP - REFN`. After extraction the outputs return low only late in the sample phase, and at 1.14 V not before the next compare. Near the threshold both can end the compare phase high at the hot fast corners, so the stage reads `OUTP` alone |
 | `VDD`, `VSS` | supply | 1.2 V nominal, 1.14 V to 1.26 V |
 
 ## Circuit
@@ -138,7 +138,7 @@ The outer ring measures 66.7 um by 47.0 um (the LEF's size), and `signoff run` g
 
 From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1641417, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml` on the same tree gave the same figures.
 
-| Corner | `offset` (mV), +75 +225 +375 -75 -225 -375 | `memory` (mV) | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
+| Corner | `offset` (mV), one input held for two cycles from rest, +75 +225 +375 -75 -225 -375 | `memory` (mV), right after a full-scale input of the other sign | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
 |---|---|---|---|---|---|---|
 | `tt` | -5.2 -5.1 -5.5 -5.6 -6.0 -6.4 | -27.5 to +13.9 | 6 | 31.2 | 8.67 | 321 to 324 |
 | `ss_lv_cold` | -0.4 -0.1 +0.2 -0.8 -1.0 -0.8 | -30.3 to +22.5 | 2 | 45.6 | 8.91 | 259 to 260 |
