@@ -48,6 +48,12 @@ class Tech:
         raise PinError(f"layer {name} is not a routing layer of the kit")
 
 
+def _numbers(words: list[str], count: int, where: str) -> list[int]:
+    if len(words) != count:
+        raise PinError(f"{where}: {' '.join(words)!r} does not hold {count} numbers")
+    return [_nm(w, where) for w in words]
+
+
 def _nm(text: str, where: str) -> int:
     try:
         return round(float(text) * 1000)
@@ -110,7 +116,7 @@ def read_tech(path: Path | None = None) -> Tech:
             elif head == "SPACINGTABLE":
                 in_table = True
             elif in_table and head == "WIDTH":
-                current["spacing"].append((_nm(words[1], current["name"]), _nm(words[2], current["name"])))
+                current["spacing"].append(tuple(_numbers(words[1:], 2, current["name"])))
             elif in_table and head != "PARALLELRUNLENGTH":
                 in_table = False
         elif head == "VIA" and len(words) >= 3 and words[2] == "DEFAULT":
@@ -128,8 +134,7 @@ def read_tech(path: Path | None = None) -> Tech:
             elif head == "LAYER":
                 via["layer"] = words[1]
             elif head == "RECT":
-                x0, y0, x1, y1 = (_nm(w, via["name"]) for w in words[1:5])
-                via["rects"][via["layer"]] = Rect(x0, y0, x1, y1)
+                via["rects"][via["layer"]] = Rect(*_numbers(words[1:], 4, via["name"]))
     if not layers:
         raise PinError(f"{path}: no routing layer found")
     return Tech(layers, pads)
@@ -199,7 +204,7 @@ def read_lef(path: Path, cell: str) -> Macro:
         elif section in ("port", "obs") and head == "LAYER":
             layer = words[1]
         elif section in ("port", "obs") and head == "RECT" and len(words) == 5 and layer:
-            x0, y0, x1, y1 = (_nm(w, where) for w in words[1:])
+            x0, y0, x1, y1 = _numbers(words[1:], 4, where)
             rect = Rect(min(x0, x1) + origin[0], min(y0, y1) + origin[1],
                         max(x0, x1) + origin[0], max(y0, y1) + origin[1])
             if section == "port":

@@ -68,6 +68,30 @@ def test_missing_technology_lef_fails(tmp_path):
         pins.read_tech(tmp_path / "none.tlef")
 
 
+SHORT_TECH = """LAYER met1
+  TYPE ROUTING ;
+  WIDTH 0.14 ;
+  SPACINGTABLE
+    PARALLELRUNLENGTH 0
+    WIDTH 0 0.14
+    {table}
+END met1
+VIA M1X DEFAULT
+  LAYER met1 ;
+  {rect}
+END M1X
+"""
+
+
+@pytest.mark.parametrize("table, rect", [("WIDTH 3 ;", "RECT -0.1 -0.1 0.1 0.1 ;"),
+                                         ("WIDTH 3 0.28 ;", "RECT -0.1 -0.1 0.1 ;")])
+def test_technology_lef_with_a_short_line_fails(tmp_path, table, rect):
+    path = tmp_path / "short.tlef"
+    path.write_text(SHORT_TECH.format(table=table, rect=rect))
+    with pytest.raises(pins.PinError, match="does not hold"):
+        pins.read_tech(path)
+
+
 def test_technology_lef_without_layers_fails(tmp_path):
     path = tmp_path / "empty.tlef"
     path.write_text("VERSION 5.7 ;\nEND LIBRARY\n")

@@ -53,8 +53,8 @@ def draw_ring(drawing: Drawing, ring: Rect, kind: str) -> None:
 
 
 # ROUTES
-def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str, Rect]]]:
-    """Paint wires and vias; returns the metal shapes of every net."""
+def draw_routes(drawing: Drawing, routing: Routing) -> None:
+    """Paint wires and vias."""
     nodes = routing.nodes
     strips = {}
     reach = {}
@@ -63,12 +63,9 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
             strips[n] = terminal.strip
         reach.update(terminal.reach)
     per_track: dict[tuple[str, int], list[tuple[int, int, str]]] = defaultdict(list)
-    metal: dict[str, list[tuple[str, Rect]]] = defaultdict(list)
 
     def keep(net, layer, rect, track_key=None, lo=None, hi=None):
         drawing.add(layer, rect)
-        if rect.width > 0 and rect.height > 0:
-            metal[net].append((layer, rect))
         if track_key is not None:
             per_track[track_key].append((lo, hi, net))
 
@@ -132,7 +129,6 @@ def draw_routes(drawing: Drawing, routing: Routing) -> dict[str, list[tuple[str,
                 keep(net, "m3", Rect(x - VIA3_HALF, y - VIA3_M3_LONG, x + VIA3_HALF, y + VIA3_M3_LONG))
                 keep(net, "m4", Rect(x, y, x, y).grown(VIA3_M4_HALF))
     _fill_notches(drawing, per_track)
-    return metal
 
 
 def _fill_notches(drawing: Drawing, per_track) -> None:
