@@ -15,7 +15,7 @@ SIGNOFF = shutil.which("signoff")
 
 def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
                slope: float = 0.0, kicks: tuple[float, float] = (0.0, 0.0), memory: float = 0.0,
-               without: tuple[str, ...] = ()) -> str:
+               without: tuple[str, ...] = (), model: str = "bench_comparator.spice") -> str:
     """Run one bench on a behavioural comparator and return its run log."""
     if SIGNOFF is None:
         pytest.fail("signoff is not on the path")
@@ -30,7 +30,7 @@ def _run_bench(tmp_path: Path, bench: str, offset: float, swapped: bool = False,
         f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n'
     )
     win, lose = ("OUTN", "OUTP") if swapped else ("OUTP", "OUTN")
-    template = (CASES / "bench_comparator.spice").read_text()
+    template = (CASES / model).read_text()
     # a garbled model: the lines of the named elements taken out
     template = "".join(line for line in template.splitlines(keepends=True) if line.split(" ", 1)[0] not in without)
     (project / "cells" / "comparator.spice").write_text(
@@ -217,3 +217,63 @@ def test_memory_without_gs_prints_no_gs_figure(tmp_path):
     assert re.findall(r"^vgs_sample_v = (.*)$", log, re.M) == [""] * 12
     thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
     assert thresholds[0::2] == pytest.approx([43.0] * 6, abs=0.2)
+
+
+# MEMORY WITH THE CLOCK RUNNING (20 CYCLES NEAR THE LEVEL, THEN FULL-SCALE AND TRIAL CYCLES ALTERNATING)
+# The model's memory follows the input difference of the cycle before, so a trial that did not follow a full-scale cycle of the other sign would find another threshold.
+CLOCKED = "bench_comparator_clocked.spice"
+
+
+def _memory_clocked(tmp_path: Path, offset_mv: float, memory_mv: float, swapped: bool = False,
+                    kicks: tuple[float, float] = (0.0, 0.0), without: tuple[str, ...] = ()) -> str:
+    return _run_bench(tmp_path, "memory_clocked", offset_mv / 1000, swapped, kicks=kicks,
+                      memory=memory_mv / 1000, without=without, model=CLOCKED)
+
+
+@pytest.mark.parametrize("memory_mv", [40.0, -40.0])
+def test_memory_clocked_finds_a_shift_of_either_sign(tmp_path, memory_mv):
+    log = _memory_clocked(tmp_path, 3.0, memory_mv)
+    thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
+    # after -0.6 V, then after +0.6 V at each level
+    assert thresholds[0::2] == pytest.approx([3.0 + memory_mv] * 6, abs=0.2)
+    assert thresholds[1::2] == pytest.approx([3.0 - memory_mv] * 6, abs=0.2)
+
+
+@pytest.mark.parametrize("offset_mv, memory_mv, after_negative, after_positive", [
+    (0.0, 195.0, 195.0, -195.0),
+    (0.0, -195.0, -195.0, 195.0),
+    (0.0, 205.0, math.nan, math.nan),
+    (0.0, -205.0, math.nan, math.nan),
+    (100.0, 105.0, math.nan, -5.0),
+    (-100.0, 105.0, 5.0, math.nan),
+])
+def test_memory_clocked_window_edges(tmp_path, offset_mv, memory_mv, after_negative, after_positive):
+    log = _memory_clocked(tmp_path, offset_mv, memory_mv)
+    thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
+    assert thresholds == pytest.approx([after_negative, after_positive] * 6, abs=0.2, nan_ok=True)
+
+
+def test_memory_clocked_with_swapped_outputs_is_nan(tmp_path):
+    log = _memory_clocked(tmp_path, 3.0, 40.0, swapped=True)
+    assert [float(v) for v in _values(log, "vos_after_mv", 12)] == pytest.approx([math.nan] * 12, nan_ok=True)
+
+
+def test_memory_clocked_reads_gr_and_the_gates_at_each_judged_rise(tmp_path):
+    log = _memory_clocked(tmp_path, 3.0, 40.0)
+    # trials decide in cycles 22, 24, ..., 44, whose CLK rises cross half supply at 2.525 + 4(k - 1) ns; GR is 0.7 V + 1 mV/ns
+    rises = [0.7 + 1e-3 * (2.525 + 4 * (cycle - 1)) for cycle in range(22, 45, 2)]
+    assert [float(v) for v in _values(log, "vgr_judged_v", 144)] == pytest.approx(rises * 12, abs=1e-4)
+    assert [float(v) for v in _values(log, "vgate_mv", 144)] == pytest.approx([5.0] * 144, abs=0.01)
+
+
+# 1 uA into a held 200 fF input moves it by 7.64 mV in the 1.528 ns from the CLK rise to the last change that the read at 4.4 ns after it sees
+@pytest.mark.parametrize("kicks, shift_mv", [((1e-6, 0.0), -7.64), ((0.0, 1e-6), 7.64)])
+def test_memory_clocked_holds_the_inputs_from_the_clk_rise(tmp_path, kicks, shift_mv):
+    log = _memory_clocked(tmp_path, 3.0, 0.0, kicks=kicks)
+    thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
+    assert thresholds == pytest.approx([3.0 + shift_mv] * 12, abs=0.3)
+
+
+def test_memory_clocked_without_gr_prints_no_gr_figure(tmp_path):
+    log = _memory_clocked(tmp_path, 3.0, 40.0, without=("BGR", "RGR"))
+    assert re.findall(r"^vgr_judged_v = (.*)$", log, re.M) == [""] * 144
