@@ -43,7 +43,7 @@ NEIGHBOUR_PAIRS = (("LPB", "LNB"), ("SA", "SB"), ("PINP", "PINN"), ("PREFP", "PR
 AXIS_BLOCKS = {
     "latch_p": ("p", "VDD", [(["MLT*4"], []),
                              (["MEQI", "MEQR", "MPX", "MLPP/2"], ["MEQ"])]),
-    "natives": ("n", "VSS", [(["MNLP"], ["MSHI", "MSHR"])]),
+    "natives": ("n", "VSS", [(["MNEQI", "MNEQR", "MNLP"], ["MSHI", "MSHR"])]),
     "quad": ("n", "VSS", [(["DUMMY", "MINP", "MREFN", "MREFP", "MINN"], []),
                           (["DUMMY", "MINN", "MREFP", "MREFN", "MINP"], [])]),
 }
@@ -62,8 +62,8 @@ PAIR_BLOCKS = {
 }
 # Not mirrored.
 SINGLE_BLOCKS = {
-    "clock_p": ("p", "VDD", [(["XC1P/2", "XC2P/2", "XC3P", "XC4P", "XC5P", "XSHP"], [])]),
-    "clock_n": ("n", "VSS", [(["XC1N", "XC2N", "XC3N", "XC4N", "XC5N", "XSHN", "MBNS"], [])]),
+    "clock_p": ("p", "VDD", [(["XC1P/2", "XC2P/2", "XC3P", "XC4P", "XC5P", "XC6P", "XSHP"], [])]),
+    "clock_n": ("n", "VSS", [(["XC1N", "XC2N", "XC3N", "XC4N", "XC5N", "XC6N", "XSHN", "MBNS"], [])]),
     "boost_p": ("p", "BS", [(["MBOS", "MCLS", "MBPS"], [])]),
     "bias_p": ("p", "VDD", [(["MGD", "MGU", "MGP/4"], [])]),
     "bias_n": ("n", "VSS", [(["MGB", "MB0"], [])]),
