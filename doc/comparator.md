@@ -2,7 +2,7 @@
 
 The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets the memory row (a decision right after a full-scale input of the other sign is right 75 mV from the threshold) and the device-voltage row, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it, and a decision right after a full-scale input of the other sign is right 20.5 mV from the threshold. The layout, the figures of both netlists and the attempts made on the rows are below.
+Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets both memory rows (a decision right after a full-scale input of the other sign is right 75 mV from the threshold, from rest and with the clock running and the inputs held) and the device-voltage row, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it (within 0.26 mV), and a decision right after a full-scale input of the other sign is right 9.6 mV from the threshold from rest and 8.0 mV with the clock running (`signoff sim signoff/comparator.toml offset memory memory_clocked --schematic` on the tree of commit dc7553a). The layout, the figures of both netlists and the attempts made on the rows are below.
 
 ## Ports
 
@@ -18,15 +18,16 @@ Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's 
 
 ## Circuit
 
-Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um x 9 um MIM capacitor (about 162 fF) through a transmission gate, a boosted `nfet_01v8_lvt` 1/0.15 beside a `pfet_01v8_lvt` 1/0.35 on `CLK`. While `CLK` is low the gate side of each capacitor is reset to the node `GR` by a `pfet_01v8_lvt` 8/0.35 on `CLKD`, and two equalisers on `CLKD` join `GINP` to `GINN` and `GREFP` to `GREFN`. When `CLK` rises the switches open, the resets open two inverters later, and native `nfet_03v3_nvt` 4/0.5 shorts join the `INP` and `INN` plates and the `REFP` and `REFN` plates. Each gate then moves by minus a times half its own pair's difference (a about 0.63), and neither common mode reaches the quad in the first order.
+Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um x 9 um MIM capacitor (about 162 fF) through a transmission gate, a boosted `nfet_01v8_lvt` 1/0.15 beside a `pfet_01v8_lvt` 1/0.35 on `CLK`. While `CLK` is low the gate side of each capacitor is reset to the node `GR` by a `pfet_01v8_lvt` 8/0.35 on `CLKD`, and two pairs of equalisers join `GINP` to `GINN` and `GREFP` to `GREFN`: `pfet_01v8_lvt` on `CLKD` and native `nfet_03v3_nvt` on `CLKE`. When `CLK` rises the switches open, the resets open two inverters later, and native `nfet_03v3_nvt` 4/0.5 shorts join the `INP` and `INN` plates and the `REFP` and `REFN` plates. Each gate then moves by minus a times half its own pair's difference (a about 0.63), and neither common mode reaches the quad in the first order.
 
 | Part | Devices | Note |
 |---|---|---|
 | Switch booster | MIM 5 x 5 um from `CLKB` to `BS`, recharge pMOS 2/0.35 from `VDD` and transfer pMOS 2/0.35 to `GS` in their own n-well on `BS`, `nfet_01v8_lvt` 1/0.15 pulling `GS` low while `CLK` is high | `GS` 1.48 to 1.61 V while `CLK` is low, after extraction |
 | Booster driver | `XC1`, the `CLK` inverter that makes `CLKB`, 6/0.15 and 12/0.35 | also drives `CLKD` and the shorts' inverter |
 | Booster clamp | `pfet_01v8_lvt` 1/0.35, source on `GS`, gate and drain on `VDD` | conducts only where `GS` exceeds `VDD` by a pMOS threshold |
-| Gate equalisers | `pfet_01v8_lvt` 4/0.35 x2 on `CLKD` from `GINP` to `GINN` and from `GREFP` to `GREFN` | |
-| Gate reset level `GR` | `pfet_01v8` 16/0.35 from `GR` to `VSS`, fed with about 2 uA mirrored from `IBIAS`, MIM 10 x 10 um to `VSS` | about 0.97 V at `ss_lv_hot` |
+| Gate equalisers | `pfet_01v8_lvt` 4/0.35 x2 on `CLKD` and `nfet_03v3_nvt` 4/0.5 x2 on `CLKE`, from `GINP` to `GINN` and from `GREFP` to `GREFN` | the pMOS conduct where `GR` is high (cold corners), the natives where it is low (hot corners) |
+| Equaliser clock | `XC6`, an inverter 2/0.15 and 4/0.35 from `CLK` to `CLKE` | `CLKE` falls one inverter after the `CLK` rise, so the natives are off before `CLKD` opens the resets and the shorts share the plates |
+| Gate reset level `GR` | `pfet_01v8` 16/0.35 from `GR` to `VSS`, fed with about 2 uA mirrored from `IBIAS`, MIM 10 x 10 um to `VSS` | with the clock running, 0.72 to 0.80 V at the hot corners and 0.94 to 1.09 V elsewhere, after extraction (`vgr_judged_v` of the `memory_clocked` testbench) |
 | Plate shorts | `nfet_03v3_nvt` 4/0.5, gate from an inverter 0.42/2 on `CLKB` | |
 | Quad | `nfet_01v8_lvt` 10/0.5 x4 each, `INP`/`REFP` on tail A, `INN`/`REFN` on tail B, drains crossed | |
 | Tails | 20:1 mirrors from `IBIAS` (1/1), switched by `CLK` | |
@@ -38,9 +39,10 @@ Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um 
 - The gates reset to `GR` rather than to `VDD`, so the quad works at a lower overdrive and a higher gm/ID, and the preamplifier gain that divides the latch's offset rises. `GR` must sink current, because the precharge of `DX` and `DY` pushes charge back through the quad into the gates every cycle, so it is a pMOS follower to `VSS`. A native follower from `VDD` was tried first and `GR` was pumped to 1.3 to 1.5 V.
 - The hold devices use the higher threshold of `nfet_01v8`, so they release while the cut still holds `DX` and `DY` above the quad's triode edge (review V3). The `delay` testbench prints the `DX`/`DY` common mode at the end of the compare phase (`vcm_cut_v`) and its fall over the last 0.5 ns (`vcm_cut_fall_mv`), which shows where the cut has stopped the tails.
 - The plate transfer comes while the precharge still holds `DX` and `DY` (review V5). In the stress testbench at `ff_hv_cold`, `DX` and `DY` peak at 1.258 V, within 2 mV of `VDD`.
-- Sharing leaves each pair's gates up to about 0.28 V apart at the end of a full-scale decision. The resets alone take that difference down with a time constant of about 0.9 ns at `ss_lv_hot` (schematic), because `GR` sits at 0.8 to 1.0 V at the hot corners and the reset pMOS have little overdrive there. The equalisers act on the difference directly, and after extraction it is 16 mV or less at the next `CLK` rise at `ss_lv_hot` (`vgate_mv` of the `memory` testbench).
+- Sharing leaves each pair's gates up to about 0.28 V apart at the end of a full-scale decision, and the sampling phase must remove that difference. `GR` is a `pfet_01v8` threshold above `VSS`, so with the clock running it settles at 0.72 to 0.80 V at the hot corners, where the pMOS resets and equalisers, with their gates at 0 V, have little overdrive. The native equalisers have `VDD` less `GR` on their gates there, and at the cold corners, where `GR` is near `VDD`, the pMOS do the work. After extraction the input gates keep at most 7.1 mV of their difference at the next `CLK` rise (`vgate_mv` of the `memory` testbench, `ss_lv_hot`).
+- `GR` moves slowly. From the DC point that every testbench starts from, the first sampling phase lifts it by 0.2 to 0.3 V at the hot corners, and it comes back down over about twenty cycles: at `ss_lv_hot` it is 0.77 V at the DC point, 1.06 V at the first `CLK` rise, 0.99 V at the second and 0.80 V at the twentieth (`fs_hv_hot`: 0.75, 0.97, 0.91 and 0.75 V; one transient of the `memory_clocked` input sequence on the extracted netlist, outside signoff). The testbenches that judge the second decision of a run therefore see a higher `GR` than the running stage. The `memory_clocked` testbench runs twenty cycles first and prints `GR` at each judged `CLK` rise.
 - The booster is sized for its drawn load. After extraction `CBS` drives 13.2 fF of wiring on `GS` and 19.4 fF on `BS` besides the four switch gates, and a larger capacitor or transfer device lifts `GS` further at the `CLK` rise, where the transfer device's channel charge and the `CLK` wiring push it up by about 0.13 V. On the schematic, which has none of that wiring, `GS` reaches 1.61 to 1.84 V while `CLK` is low and the transfer device's gate-source voltage 1.98 V at `ff_hv_cold`. The stress figure therefore holds only for the extracted netlist, on which sign-off takes it at every corner.
-- The plates do not settle within the sampling phase at the slow and hot corners. The boosted nMOS has little overdrive with its source at 0.6 to 0.9 V, and the 1/0.35 pMOS is slow, so the plate time constant is about 1.3 to 1.5 ns at `ss_lv_hot`. Because the shorts bring each pair's plates together at every compare phase, an unsettled plate lowers the gain of both pairs alike rather than carrying the last input over, and the memory row holds. The same plates still moving when the hold starts are what the kickback row sees.
+- The plates do not settle within the sampling phase at the slow and hot corners. The boosted nMOS has little overdrive with its source at 0.6 to 0.9 V, and the 1/0.35 pMOS is slow, so the plate time constant is about 1.3 to 1.5 ns at `ss_lv_hot`. Because the shorts bring each pair's plates together at every compare phase, an unsettled plate does not carry the last input over, and the memory rows hold. With the inputs held on 200 fF from the `CLK` rise, as in the stage, the input plates keep drawing charge from the held nodes until the switches open, while the references come from low-impedance sources, so the input pair sees less of its input than the reference pair. The same plates still moving when the hold starts are what the kickback row sees.
 - The reference levels (±75, ±225, ±375 mV) and the common mode are those of the stage, and the same cell serves all six comparators.
 
 ## Current budget
@@ -64,7 +66,7 @@ The sum lies 4.1 uA (1.4 %) above the testbench, which applies the low MIM corne
 
 ## Figures on the schematic
 
-These figures are those of the schematic of commit 8aa1bf9, from `signoff sim signoff/comparator.toml BENCH --schematic` at the corners of each row (`-j 6`, 40 samples for `offset_mc`). The `memory` testbench judges the decision right after a full-scale input of the other sign; every other testbench runs two clock cycles with the same inputs and judges the second.
+These figures are those of the schematic of commit 8aa1bf9, before the native gate equalisers, from `signoff sim signoff/comparator.toml BENCH --schematic` at the corners of each row (`-j 6`, 40 samples for `offset_mc`). The `memory` testbench judges the decision right after a full-scale input of the other sign; every other testbench runs two clock cycles with the same inputs and judges the second.
 
 | Corner | `offset` (mV) | `memory` (mV) | `cm`, largest shift (mV) | `kickback` (mV) | Hold from 0.3 ns after `CLK` (mV) | `current` (uA) |
 |---|---|---|---|---|---|---|
@@ -98,7 +100,7 @@ The table in `niaset/layout/floorplan.py` lists every block with its bands and e
 | Row | On the axis | Mirrored pairs, outward | Not mirrored (left, right) |
 |---|---|---|---|
 | top | `latch_p`: second-stage tail 2/0.35 x8, cross-coupled pMOS (each folded into two 6 um fingers), precharge and equaliser, and outermost one 4 um finger of each gate equaliser on either side | gate resets (8 um folded into two), then buffer pMOS over the switch pMOS | clock pMOS; `GR` bias pMOS |
-| middle | `natives`: the native cross-coupled pair, both plate shorts | hold devices and latch resets, switch nMOS, buffer nMOS | clock nMOS; `IBIAS` diode and `GR` mirror nMOS, booster pMOS in their own n-well on `BS` |
+| middle | `natives`: the native cross-coupled pair, both plate shorts, and outermost one 4 um finger of each native gate equaliser on either side | hold devices and latch resets, switch nMOS, buffer nMOS | clock nMOS; `IBIAS` diode and `GR` mirror nMOS, booster pMOS in their own n-well on `BS` |
 | bottom | `quad` | tails (5 bands: four of five 1/1 fingers, one of keeper, tail switch and cut devices) | |
 
 - The quad has two rows of ten fingers: a dummy, then `INP REFN REFP INN` left of the axis and their mirror image `INP REFN REFP INN` right of it, and the second row with every device exchanged for its partner (`INN REFP REFN INP`). Every device's centroid lies on the quad's centre, each row ends in a dummy on `VSS`, and the gate contacts of both rows face a channel of four extra tracks between them.
@@ -108,59 +110,60 @@ The table in `niaset/layout/floorplan.py` lists every block with its bands and e
 
 ### Wiring and mirrored nets
 
-The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none. The nominal sizing settles at the second try, with the matched pairs alone mirrored, in 20 passes, so `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN` and `OUTP`/`OUTN` are drawn as mirror images and the plate and tail nets are not. A port with a partner net leaves the cell on its own side of the axis, so the pins of `OUTP` and `OUTN` are mirror images too. The input ports are not routed as images, and the wire that takes `INP` to its pin runs beside the column of `OUTP` for 7.7 um (1.02 fF between the two, against 0.09 fF between `INN` and `OUTN`). `DX` and `DY` are never images: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). The clock nets were tried as their own mirror images too, and no routing settled. The gate equalisers were also placed beside the tail devices of `latch_p`, next to the axis and in the reset blocks (`niaset.layout.build` alone, not kept); none of these settled at the first try either, and each drew fewer mirrored pairs or a larger cell.
+The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none. The nominal sizing settles at the second try, with the matched pairs alone mirrored, in 12 passes, so `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN` and `OUTP`/`OUTN` are drawn as mirror images and the plate and tail nets are not. A port with a partner net leaves the cell on its own side of the axis, so the pins of `OUTP` and `OUTN` are mirror images too. The input ports are not routed as images: the wire of `INP` couples 0.64 fF to `CLKE` and that of `INN` 0.72 fF to `CLK`, each against less than 0.1 fF to the other's clock. `DX` and `DY` are never images: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). The clock nets were tried as their own mirror images too, and no routing settled. The gate equalisers were also placed beside the tail devices of `latch_p`, next to the axis and in the reset blocks (`niaset.layout.build` alone, not kept); none of these settled at the first try either, and each drew fewer mirrored pairs or a larger cell.
 
-Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on commit 1641417. The sum over all nets, 657.73 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
+Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on the tree of commit dc7553a. The sum over all nets, 666.37 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
 
 | Pair | Net (fF) | Partner (fF) | Difference | Mirrored |
 |---|---|---|---|---|
-| `GINP` / `GINN` | 39.23 | 39.25 | 0.05 % | yes |
-| `GREFP` / `GREFN` | 39.01 | 38.26 | 1.92 % | yes |
-| `DX` / `DY` | 48.04 | 48.90 | 1.75 % | no |
-| `LP` / `LN` | 20.82 | 19.84 | 4.68 % | yes |
-| `OUTP` / `OUTN` | 6.09 | 5.34 | 12.32 % | yes |
-| `PINP` / `PINN` | 30.07 | 29.56 | 1.70 % | no |
-| `PREFP` / `PREFN` | 31.89 | 33.10 | 3.66 % | no |
-| `SA` / `SB` | 43.22 | 44.11 | 2.01 % | no |
+| `GINP` / `GINN` | 41.78 | 41.88 | 0.25 % | yes |
+| `GREFP` / `GREFN` | 41.80 | 42.63 | 1.95 % | yes |
+| `DX` / `DY` | 49.53 | 49.78 | 0.49 % | no |
+| `LP` / `LN` | 19.81 | 20.26 | 2.21 % | yes |
+| `OUTP` / `OUTN` | 5.62 | 5.10 | 9.29 % | yes |
+| `PINP` / `PINN` | 30.53 | 31.74 | 3.80 % | no |
+| `PREFP` / `PREFN` | 33.25 | 31.43 | 5.47 % | no |
+| `SA` / `SB` | 40.99 | 43.81 | 6.44 % | no |
 
-`LP`/`LN` and `OUTP`/`OUTN` miss the 2 % of the issue although their own wires are mirror images, so the difference lies in their neighbours, which are not all mirrored. For `OUTP` it is mostly the wire of `INP` described above.
+`LP`/`LN` and `OUTP`/`OUTN` miss the 2 % of the issue although their own wires are mirror images, so the difference lies in their neighbours, which are not all mirrored: `OUTP` has 1.67 fF to `LPB` where `OUTN` has 0.58 fF to `LNB`.
 
 ### Area
 
-The outer ring measures 66.7 um by 47.0 um (the LEF's size), and `signoff run` gives 3155.1 um2 for the drawn cell (`comparator.area_um2`), against the 1500 um2 row. The booster's larger capacitor and driver and the gate equalisers made the top rows 4.4 um wider than before. Every finger is its own generated cell, so the forty 1/1 tail fingers stand at a 2.2 um pitch (two blocks of 155 um2) and the quad with its dummies and channel takes 353 um2. The clock and bias blocks, which are not mirrored, stand at both ends of the top rows and set the width, while the corners beside the tails stay empty. Fingers that share their diffusion and a tighter table are the way to the row; the area row stays open.
+The outer ring measures 68.0 um by 47.0 um (the LEF's size), and `signoff run` gives 3215.5 um2 for the drawn cell (`comparator.area_um2`), against the 1500 um2 row. The booster's larger capacitor and driver and the gate equalisers made the top rows 4.4 um wider than the first drawn version, and the native gate equalisers and `XC6` the middle row 1.3 um wider again. Every finger is its own generated cell, so the forty 1/1 tail fingers stand at a 2.2 um pitch (two blocks of 155 um2) and the quad with its dummies and channel takes 353 um2. The clock and bias blocks, which are not mirrored, stand at both ends of the top rows and set the width, while the corners beside the tails stay empty. Fingers that share their diffusion and a tighter table are the way to the row; the area row stays open.
 
 ### Extraction and the simulated netlist
 
 - Sign-off extracts capacitance only (`parasitics = "c"`). With `"rc"` the extraction runs and LVS passes, but on the first floorplan of this issue (2726 um2) Magic's netlist held 7753 resistors, 2753 of them above 1 MOhm, in meshes over nets such as `IBIAS` and `VDD`, and `signoff sim` of the `current` testbench at tt had not finished after 26.5 minutes of processor time, against 67 s with `"c"`. That puts the whole run far past the 60-minute CI limit on two cores, so `"c"` is kept, as the README says.
-- The testbenches simulate `build/extracted/comparator_merged.spice` (`extracted` in `signoff/comparator.toml`): Magic's netlist with the parallel fingers of each device joined into one instance `m=N mult=N` by `python3 -m niaset.fingers` (153 fingers into 76 devices), every wiring capacitance kept. It runs about twice as fast: on the layout of commit da7f2fb, `signoff sim` of `offset` at tt took 51.8 s against 93.7 s on Magic's own netlist, and `kickback` at tt 126 s against 230 s. The kickback agrees (30.58 against 30.56 mV), but the `offset` thresholds at tt differ by up to 5.8 mV (-25.4 to +1.7 mV joined, -19.6 to +3.6 mV on Magic's own). With the latch stalling near threshold after extraction (see the delay below), the threshold is set by small transient imbalances, so both netlists carry that uncertainty; it is an open finding, not a check.
+- The testbenches simulate `build/extracted/comparator_merged.spice` (`extracted` in `signoff/comparator.toml`): Magic's netlist with the parallel fingers of each device joined into one instance `m=N mult=N` by `python3 -m niaset.fingers` (159 fingers into 80 devices), every wiring capacitance kept. It runs about twice as fast: on the layout of commit da7f2fb, `signoff sim` of `offset` at tt took 51.8 s against 93.7 s on Magic's own netlist, and `kickback` at tt 126 s against 230 s. The kickback agrees (30.58 against 30.56 mV), but the `offset` thresholds at tt differ by up to 5.8 mV (-25.4 to +1.7 mV joined, -19.6 to +3.6 mV on Magic's own). With the latch stalling near threshold after extraction (see the delay below), the threshold is set by small transient imbalances, so both netlists carry that uncertainty; it is an open finding, not a check.
 
 ### Figures after extraction
 
-From `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1641417, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`. `signoff run signoff/comparator.toml` on the same tree gave the same figures.
+From `signoff run signoff/comparator.toml` on the tree of commit dc7553a, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`.
 
-| Corner | `offset` (mV), one input held for two cycles from rest, +75 +225 +375 -75 -225 -375 | `memory` (mV), right after a full-scale input of the other sign | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
-|---|---|---|---|---|---|---|
-| `tt` | -5.2 -5.1 -5.5 -5.6 -6.0 -6.4 | -27.5 to +13.9 | 6 | 31.2 | 8.67 | 321 to 324 |
-| `ss_lv_cold` | -0.4 -0.1 +0.2 -0.8 -1.0 -0.8 | -30.3 to +22.5 | 2 | 45.6 | 8.91 | 259 to 260 |
-| `ss_lv_hot` | -1.1 -1.7 -1.6 -0.7 -0.0 +0.7 | -43.9 to +40.0 | 3 | 55.0 | 6.55 | 321 to 323 |
-| `ff_hv_cold` | -6.4 -5.6 -5.1 -7.3 -8.0 -8.6 | -12.7 to -1.8 | 10 | 22.1 | 8.41 | 338 to 343 |
-| `ff_hv_hot` | -5.8 -5.9 -6.6 -6.0 -6.4 -7.1 | -20.5 to +5.3 | 12 | 41.8 | 8.62 | 451 to 459 |
-| `sf_lv_cold` | -0.3 +1.5 +3.4 -2.1 -2.9 -2.6 | -22.1 to +21.3 | 6 | 30.7 | 9.11 | 260 to 263 |
-| `fs_hv_hot` | -7.5 -8.7 -10.0 -6.8 -6.5 -4.5 | -54.9 to +34.2 | 12 | 32.9 | 8.91 | 473 to 482 |
-| Limit | ±5 | ±75 | ±3 | 5 | none | 150 |
+| Corner | `offset` (mV), one input held for two cycles from rest, +75 +225 +375 -75 -225 -375 | `memory` (mV), right after a full-scale input of the other sign, from rest | `memory_clocked` (mV), the same with the clock running and the inputs held | `GR` at the judged `CLK` rises (V) | `cm`, values found (of 12) | `kickback` (mV) | Hold from 0.3 ns (mV) | `current` (uA) |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | -10.3 -13.2 -16.2 -7.9 -6.8 -6.5 | -18.2 to -4.1 | -19.3 to +0.2 | 0.935 to 0.949 | 6 | 32.0 | 3.25 | 341 to 345 |
+| `ss_lv_cold` | -5.1 -8.0 -8.9 -2.5 -1.1 -0.8 | -25.2 to +11.1 | -28.7 to +10.0 | 1.012 to 1.053 | 2 | 46.6 | 3.28 | 273 to 275 |
+| `ss_lv_hot` | -9.7 -11.2 -12.5 -8.1 -6.3 -4.8 | -24.4 to +8.0 | -16.2 to +27.9 | 0.778 to 0.799 | 2 | 60.0 | 3.64 | 340 to 344 |
+| `ff_hv_cold` | -9.9 -11.2 -13.6 -9.0 -8.3 -7.8 | -13.1 to -8.4 | -13.9 to -8.0 | 1.044 to 1.054 | 9 | 25.2 | 2.62 | 355 to 363 |
+| `ff_hv_hot` | -10.4 -11.4 -13.0 -10.0 -10.2 -11.0 | -12.7 to -6.8 | -24.4 to +3.7 | 0.771 to 0.784 | 11 | 42.1 | 4.00 | 471 to 481 |
+| `sf_lv_cold` | -11.7 -16.3 -20.9 -9.2 -5.8 -3.5 | -22.5 to -2.1 | -23.2 to -4.9 | 1.070 to 1.092 | 2 | 29.2 | 3.58 | 268 to 273 |
+| `fs_hv_hot` | -12.9 -13.6 -5.3 -12.4 -12.4 -15.2 | -24.8 to +11.1 | -31.4 to +18.9 | 0.725 to 0.745 | 4 | 32.8 | 4.83 | 499 to 514 |
+| Limit | ±5 | ±75 | ±75 | none | ±3 | 5 | none | 150 |
 
 | Row | After extraction | Limit |
 |---|---|---|
-| `offset_sigma_*`, 40 samples at tt | 9.47, 10.42, 13.04 mV at +75, +225, +375 mV; 9.40, 10.35, 13.65 mV at -75, -225, -375 mV | 6 mV |
-| `decision_delay` | no decision within the compare phase 1 mV either side of the threshold at `ss_lv_cold`; at `ss_lv_hot` 1.886 and 1.919 ns at two of eight points | 1.2 ns |
-| `device_voltage`, every corner | 1.635 to 1.781 V, met, the highest at `ss_lv_cold` and each at a `CLK` rise | 1.8 V |
-| `area` | 3155.1 um2 | 1500 um2 |
+| `offset_sigma_*`, 40 samples at tt | 10.78, 11.94 mV at +75, +225 mV, and at +375 mV no value for one sample (14.04 mV over the other 39); 10.53, 11.51, 14.80 mV at -75, -225, -375 mV | 6 mV |
+| `decision_delay` | no decision within the compare phase 1 mV either side of the threshold at either corner | 1.2 ns |
+| `device_voltage`, every corner | 1.607 to 1.745 V, met, the highest at `ss_lv_cold` | 1.8 V |
+| `area` | 3215.5 um2 | 1500 um2 |
 
-- Memory. `GS` stays at 1.48 to 1.61 V while `CLK` is low at every corner, against 0.71 to 1.20 V with the booster of commit f87bbf9. The thresholds after a full-scale input of either sign differ by 0.8 to 75.8 mV (`vmem_mv`), most at `fs_hv_hot` and `ss_lv_hot`, where the gates keep up to 15.5 mV of their difference at the `CLK` rise. At `ss_lv_hot` the input plates are short of the input by up to 204 mV at the `CLK` rise on a -575 mV input (`vplate_err_mv`), so they carry 65 % of it.
-- The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout.
-- Kickback. The plates now sample, so at the slow corners they are still moving when the hold starts, and the kickback grows with the input (up to 55.0 mV at `ss_lv_hot` for a ±600 mV input, 7.3 to 36.3 mV over the corners for the inputs 1 mV from a level), where the switches that hardly conducted before gave 30.6 to 47.6 mV. With the hold from 0.3 ns after the `CLK` rise it is 9.1 mV at most. The wire that takes `INP` to its pin couples 1.02 fF to `OUTP`, whose rise reaches the held input: at tt and `sf_lv_cold`, the same netlist without that capacitance gives 6.0 and 6.4 mV with the late hold instead of 8.7 and 9.1 mV, and 26.5 and 25.3 mV with the binding hold instead of 31.2 and 30.7 mV (runs outside signoff with the project's testbench).
-- Delay. The wiring on `DX`/`DY` (48.0 and 48.9 fF) and on `LP`/`LN` (20.8 and 19.8 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.65 to 0.66 V (`ss_lv_cold`) and 0.57 to 0.58 V (`ss_lv_hot`). Near the threshold the latch stalls, so which side of a level decides within the compare phase at 1 mV moves with small changes of the threshold. With the same testbench at 1, 2 and 5 mV from the threshold at `ss_lv_cold`, outside signoff, the decisions that come take 1.77 to 1.79, 1.71 to 1.74 and 1.61 to 1.65 ns.
-- The current rose by 37 to 57 uA at every corner with the larger booster capacitor, its driver and the equalisers on `CLKD`.
+- Memory. With the clock running, a decision right after a full-scale input of the other sign is right 31.4 mV from the threshold at every corner (`memory_clocked`), and 25.2 mV from rest (`memory`). The thresholds after a full-scale input of either sign differ by at most 26.2 mV from rest (`vmem_mv`, `ss_lv_hot`), where the input gates keep up to 7.1 mV of their difference at the `CLK` rise. `GS` stays at 1.43 to 1.57 V while `CLK` is low. At `ss_lv_hot` the input plates are short of the input by up to 220 mV at the `CLK` rise (`vplate_err_mv`).
+- With the clock running and the inputs held, the mean of the two thresholds at a level grows with the level at the hot corners: at `fs_hv_hot` it runs from -25.6 mV at -375 mV to +12.5 mV at +375 mV, because the held inputs lose charge to their plates (see the circuit notes).
+- The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout. Against the layout of commit 1641417 they moved by -24.3 to +4.7 mV, most at `sf_lv_cold` and +375 mV, and they now miss the row at every corner.
+- Kickback. At the slow corners the plates are still moving when the hold starts, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from 0.3 ns after the `CLK` rise it is 2.62 to 4.83 mV.
+- Delay. The wiring on `DX`/`DY` (49.5 and 49.8 fF) and on `LP`/`LN` (19.8 and 20.3 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.59 to 0.60 V (`ss_lv_cold`) and 0.56 to 0.57 V (`ss_lv_hot`). Near the threshold the latch stalls, so whether a decision comes within the compare phase at 1 mV from the threshold moves with small changes of the threshold.
+- Current. Against the layout of commit 1641417 it rose by 8 to 32 uA, most at `fs_hv_hot`: `XC6` charges `CLKE` and the gates of the native equalisers every cycle.
 - The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.
 
 ## Attempts
