@@ -9,7 +9,7 @@ vrefn refn 0 {0.6-vr/2}
 vvcm vcm 0 0.6
 
 * HELD INPUTS
-* The switches open at thold and close at the 50 % point of the CLK fall (8.525 ns). The binding figure holds from 0.5 ns before the 50 % point of the CLK rise (6.025 ns), the early figure from 0.3 ns after it (6.825 ns).
+* The switches open at thold and close at the 50 % point of the CLK fall (8.525 ns). The binding figure holds from 0.5 ns before the 50 % point of the CLK rise (6.025 ns); the stage's own hold starts at that point (6.525 ns), and the late figure holds from 0.3 ns after it (6.825 ns).
 vhold hold 0 pulse(1 0 {thold-5e-12} 10p 10p {8.515e-9-thold} 4n)
 vsrcp srcp 0 {cmi+vd/2}
 vsrcn srcn 0 {cmi-vd/2}
@@ -48,8 +48,8 @@ foreach cm 0.5 0.6 0.7
     set vdnow = "$&tmp"
     alterparam vd = $vdnow
 
-    * hold from 0.5 ns before the CLK rise, then from 0.3 ns after it
-    foreach start 6.025e-9 6.825e-9
+    * hold from 0.5 ns before the CLK rise, from the rise, then from 0.3 ns after it
+    foreach start 6.025e-9 6.525e-9 6.825e-9
       alterparam thold = $start
       reset
       tran 10p 8.53n
@@ -71,8 +71,12 @@ foreach cm 0.5 0.6 0.7
         echo "vkick_mv = $&tmp"
         let tmp = peakd*1000
         echo "vkick_diff_mv = $&tmp"
-      else
-        echo "vkick_early_mv = $&tmp"
+      end
+      if $start = 6.525e-9
+        echo "vkick_rise_mv = $&tmp"
+      end
+      if $start = 6.825e-9
+        echo "vkick_late_mv = $&tmp"
       end
     end
   end

@@ -1,7 +1,7 @@
 Design review of the comparator plan
 ====================================
 
-Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, covered V1 to V5 for the choice, and ``signoff run`` on the version 1 schematic covers them now. Where the covering test belongs to a later part, the row says so. Rows M1 and M2 are faults that the memory testbenches showed after extraction, and row L1 one of the LEF view. Version 1 figures are those of ``doc/comparator.md``.
+Findings R1 to R10 are those of the design review of the architecture, which were taken into the plan before any design work. Rows C1 to C4 are the cases of a second reading of the plan and the specification. Rows N1 to N4 are faults that the v0 schematic showed in simulation and that change the plan, so they carry the same review. Rows V1 to V5 are the findings of the review of the revised comparator section, and rows S1 to S6 are faults that the front-end study showed and that change the plan. The study's cases, run with ``make -f studies/front_end/Makefile cases-a cases-b`` and reported in ``doc/front_end_study.md``, covered V1 to V5 for the choice, and ``signoff run`` on the version 1 schematic covers them now. Where the covering test belongs to a later part, the row says so. Rows M1 and M2 are faults that the memory testbenches showed after extraction, row K1 one that the kickback testbench showed with the stage's own hold, and row L1 one of the LEF view. Version 1 figures are those of ``doc/comparator.md``.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ Findings R1 to R10 are those of the design review of the architecture, which wer
      - blocks the design
      - Native gate equalisers on ``CLKE``.
      - ``memory_threshold_clocked`` row
+   * - K1
+     - Input switches stay on 85 to 156 ps past the ``CLK`` rise and input wires couple to clocks, so held inputs move 9.9 to 15.6 mV.
+     - breaks a binding row
+     - Open after three attempts.
+     - ``kickback_at_rise`` row
    * - L1
      - LEF pins were slivers under port labels, walled in by obstructions.
      - breaks a hand-over view

@@ -162,10 +162,13 @@ def test_delay_with_swapped_outputs_is_nan(tmp_path):
 @pytest.mark.parametrize("kicks", [(0.8e-6, 1.2e-6), (1.2e-6, 0.8e-6)])
 def test_kickback_takes_the_larger_input(tmp_path, kicks):
     log = _run_bench(tmp_path, "kickback", 0.0, kicks=kicks)
-    # two 0.5 ns pulses of 1.2 uA on 200 fF: 3 mV each, the first before the early hold starts
+    # two 0.5 ns pulses of 1.2 uA on 200 fF, from 6.3 and 7.0 ns: 3 mV each; the hold from the CLK rise
+    # (6.525 ns) sees 0.275 ns of the first, and the late hold (6.825 ns) none of it
     for value in _values(log, "vkick_mv", 45):
         assert float(value) == pytest.approx(6.0, abs=0.1)
-    for value in _values(log, "vkick_early_mv", 45):
+    for value in _values(log, "vkick_rise_mv", 45):
+        assert float(value) == pytest.approx(4.65, abs=0.1)
+    for value in _values(log, "vkick_late_mv", 45):
         assert float(value) == pytest.approx(3.0, abs=0.1)
     for value in _values(log, "vkick_diff_mv", 45):
         assert float(value) == pytest.approx(2.0, abs=0.1)

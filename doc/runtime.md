@@ -11,7 +11,7 @@ Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit d1215ce, 
 | `offset_mc`, 40 samples | 2,880 | 40 | part of the spec check |
 | `cm` at 7 corners | 1,512 | 7 | part of the spec check |
 | `delay` at 2 corners | 144 | 2 | part of the spec check |
-| `kickback` at 7 corners | 630 | 7 | part of the spec check |
+| `kickback` at 7 corners | 630 at this measurement, 945 since the hold from the `CLK` rise was added | 7 | part of the spec check |
 | `memory` at 7 corners | 1,008 | 7 | part of the spec check |
 | `memory_clocked` at 7 corners, added after this measurement | 84 (44 cycles each, the run stopped and resumed after each of 12 trials) | 7 | 94 s at `ss_lv_hot` alone (`signoff sim`, commit 98d2971, one core) |
 | `current` at 7 corners | 42 (10 periods each) | 7 | part of the spec check |
