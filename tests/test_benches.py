@@ -186,14 +186,17 @@ def test_memory_finds_a_shift_of_either_sign(tmp_path, memory_mv):
 
 
 # 100 mV of offset with 105 mV of memory leaves one history past the window
-@pytest.mark.parametrize("offset_mv, memory_mv, after_negative, after_positive", [
+MEMORY_WINDOW_EDGES = [
     (0.0, 195.0, 195.0, -195.0),
     (0.0, -195.0, -195.0, 195.0),
     (0.0, 205.0, math.nan, math.nan),
     (0.0, -205.0, math.nan, math.nan),
     (100.0, 105.0, math.nan, -5.0),
     (-100.0, 105.0, 5.0, math.nan),
-])
+]
+
+
+@pytest.mark.parametrize("offset_mv, memory_mv, after_negative, after_positive", MEMORY_WINDOW_EDGES)
 def test_memory_window_edges(tmp_path, offset_mv, memory_mv, after_negative, after_positive):
     thresholds, differences = _memory(tmp_path, offset_mv, memory_mv)
     assert thresholds == pytest.approx([after_negative, after_positive] * 6, abs=0.2, nan_ok=True)
@@ -242,14 +245,7 @@ def test_memory_clocked_finds_a_shift_of_either_sign(tmp_path, memory_mv):
     assert thresholds[1::2] == pytest.approx([3.0 - memory_mv] * 6, abs=0.2)
 
 
-@pytest.mark.parametrize("offset_mv, memory_mv, after_negative, after_positive", [
-    (0.0, 195.0, 195.0, -195.0),
-    (0.0, -195.0, -195.0, 195.0),
-    (0.0, 205.0, math.nan, math.nan),
-    (0.0, -205.0, math.nan, math.nan),
-    (100.0, 105.0, math.nan, -5.0),
-    (-100.0, 105.0, 5.0, math.nan),
-])
+@pytest.mark.parametrize("offset_mv, memory_mv, after_negative, after_positive", MEMORY_WINDOW_EDGES)
 def test_memory_clocked_window_edges(tmp_path, offset_mv, memory_mv, after_negative, after_positive):
     log = _memory_clocked(tmp_path, offset_mv, memory_mv)
     thresholds = [float(v) for v in _values(log, "vos_after_mv", 12)]
