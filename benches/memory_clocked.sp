@@ -59,7 +59,7 @@ foreach level 75 225 375 -75 -225 -375
     set found = 1
     set cycle = 22
     while $trials < 12
-      * the trial decides in cycle $cycle; stop 0.6 ns into the next cycle's sampling phase
+      * the trial decides in cycle $cycle; stop 0.5 ns into the next cycle's sampling phase, while the full-scale input is sampled
       let tmp = (1.0 + 4*($cycle - 1) + 4)*1e-9
       set tstop = "$&tmp"
       stop when time > $tstop
