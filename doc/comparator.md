@@ -2,7 +2,7 @@
 
 The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets both memory rows (a decision right after a full-scale input of the other sign is right 75 mV from the threshold, from rest and with the clock running and the inputs held) and the device-voltage row, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it (within 0.26 mV), and a decision right after a full-scale input of the other sign is right 9.6 mV from the threshold from rest and 8.0 mV with the clock running (`signoff sim signoff/comparator.toml offset memory memory_clocked --schematic` on the tree of commit dc7553a). The layout, the figures of both netlists and the attempts made on the rows are below.
+Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets both memory rows (a decision right after a full-scale input of the other sign is right 75 mV from the threshold, from rest and with the clock running and the inputs held), the device-voltage row and the kickback held from 0.3 ns after the `CLK` rise, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it (within 0.26 mV), and a decision right after a full-scale input of the other sign is right 9.6 mV from the threshold from rest and 8.0 mV with the clock running (`signoff sim signoff/comparator.toml offset memory memory_clocked --schematic` on the tree of commit dc7553a). The layout, the figures of both netlists and the attempts made on the rows are below.
 
 ## Ports
 
