@@ -142,11 +142,11 @@ From `signoff run signoff/comparator.toml` on the tree of commit dc7553a, every 
 
 | Corner | `offset` (mV), one input held for two cycles from rest, +75 +225 +375 -75 -225 -375 | `memory` (mV), right after a full-scale input of the other sign, from rest | `memory_clocked` (mV), the same with the clock running and the inputs held | `GR` at the judged `CLK` rises (V) | `cm`, values found (of 12) | `kickback` (mV), held from 0.5 ns before the `CLK` rise | Held from the `CLK` rise (mV) | Held from 0.3 ns after it (mV) | `current` (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| `tt` | -10.3 -13.2 -16.2 -7.9 -6.8 -6.5 | -18.2 to -4.1 | -19.3 to +0.2 | 0.935 to 0.949 | 6 | 32.0 | 12.33 | 3.25 | 341 to 345 |
-| `ss_lv_cold` | -5.1 -8.0 -8.9 -2.5 -1.1 -0.8 | -25.2 to +11.1 | -28.7 to +10.0 | 1.012 to 1.053 | 2 | 46.6 | 13.72 | 3.28 | 273 to 275 |
-| `ss_lv_hot` | -9.7 -11.2 -12.5 -8.1 -6.3 -4.8 | -24.4 to +8.0 | -16.2 to +27.9 | 0.778 to 0.799 | 2 | 60.0 | 13.42 | 3.64 | 340 to 344 |
-| `ff_hv_cold` | -9.9 -11.2 -13.6 -9.0 -8.3 -7.8 | -13.1 to -8.4 | -13.9 to -8.0 | 1.044 to 1.054 | 9 | 25.2 | 15.61 | 2.62 | 355 to 363 |
-| `ff_hv_hot` | -10.4 -11.4 -13.0 -10.0 -10.2 -11.0 | -12.7 to -6.8 | -24.4 to +3.7 | 0.771 to 0.784 | 11 | 42.1 | 11.52 | 4.00 | 471 to 481 |
+| `tt` | -10.3 -13.2 -16.2 -7.9 -6.8 -6.5 | -18.2 to -4.1 | -19.3 to +0.2 | 0.935 to 0.949 | 6 | 32.0 | 12.32 | 3.25 | 341 to 345 |
+| `ss_lv_cold` | -5.1 -8.0 -8.9 -2.5 -1.1 -0.8 | -25.2 to +11.1 | -28.7 to +10.0 | 1.012 to 1.053 | 2 | 46.6 | 13.74 | 3.28 | 273 to 275 |
+| `ss_lv_hot` | -9.7 -11.2 -12.5 -8.1 -6.3 -4.8 | -24.4 to +8.0 | -16.2 to +27.9 | 0.778 to 0.799 | 2 | 60.0 | 13.43 | 3.64 | 340 to 344 |
+| `ff_hv_cold` | -9.9 -11.2 -13.6 -9.0 -8.3 -7.8 | -13.1 to -8.4 | -13.9 to -8.0 | 1.044 to 1.054 | 9 | 25.2 | 15.57 | 2.62 | 355 to 363 |
+| `ff_hv_hot` | -10.4 -11.4 -13.0 -10.0 -10.2 -11.0 | -12.7 to -6.8 | -24.4 to +3.7 | 0.771 to 0.784 | 11 | 42.1 | 11.51 | 4.00 | 471 to 481 |
 | `sf_lv_cold` | -11.7 -16.3 -20.9 -9.2 -5.8 -3.5 | -22.5 to -2.1 | -23.2 to -4.9 | 1.070 to 1.092 | 2 | 29.2 | 13.73 | 3.58 | 268 to 273 |
 | `fs_hv_hot` | -12.9 -13.6 -5.3 -12.4 -12.4 -15.2 | -24.8 to +11.1 | -31.4 to +18.9 | 0.725 to 0.745 | 4 | 32.8 | 9.88 | 4.83 | 499 to 514 |
 | Limit | ±5 | ±75 | ±75 | none | ±3 | 5 | 5 | 5 | 150 |
@@ -161,7 +161,7 @@ From `signoff run signoff/comparator.toml` on the tree of commit dc7553a, every 
 - Memory. With the clock running, a decision right after a full-scale input of the other sign is right 31.4 mV from the threshold at every corner (`memory_clocked`), and 25.2 mV from rest (`memory`). The thresholds after a full-scale input of either sign differ by at most 26.2 mV from rest (`vmem_mv`, `ss_lv_hot`), where the input gates keep up to 7.1 mV of their difference at the `CLK` rise. `GS` stays at 1.43 to 1.57 V while `CLK` is low. At `ss_lv_hot` the input plates are short of the input by up to 220 mV at the `CLK` rise (`vplate_err_mv`).
 - With the clock running and the inputs held, the mean of the two thresholds at a level grows with the level at the hot corners: at `fs_hv_hot` it runs from -25.6 mV at -375 mV to +12.5 mV at +375 mV, because the held inputs lose charge to their plates (see the circuit notes).
 - The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout. Against the layout of commit 1641417 they moved by -24.3 to +4.7 mV, most at `sf_lv_cold` and +375 mV, and they now miss the row at every corner.
-- Kickback. With the hold of the specification's row, from 0.5 ns before the `CLK` rise, the plates are still moving when the hold starts at the slow corners, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from the 50 % point of the `CLK` rise, where the stage's hold starts, it is 9.88 to 15.61 mV (`kickback_at_rise`, open), and from 0.3 ns after it 2.62 to 4.83 mV (`kickback_late`, met). The nMOS switches stay on until `GS` has fallen below 0.6 V, 85 ps after the 50 % point at `ff_hv_cold` and 156 ps at `ss_lv_cold`, while the plates are still short of the inputs, and the held node charges its plate through them; the wire of `INP` couples 0.64 fF to `CLKE`, which falls just after the `CLK` rise, and that of `INN` 0.72 fF to `CLK`. The column held from the `CLK` rise comes from the project's `kickback` testbench with its three hold starts, run outside signoff with the kit's corner models on the extracted netlist of commit dc7553a, and the `GS` times from single transients of the same testbench.
+- Kickback. With the hold of the specification's row, from 0.5 ns before the `CLK` rise, the plates are still moving when the hold starts at the slow corners, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from the 50 % point of the `CLK` rise, where the stage's hold starts, it is 9.88 to 15.57 mV (`kickback_at_rise`, open), and from 0.3 ns after it 2.62 to 4.83 mV (`kickback_late`, met). The nMOS switches stay on until `GS` has fallen below 0.6 V, 85 ps after the 50 % point at `ff_hv_cold` and 156 ps at `ss_lv_cold`, while the plates are still short of the inputs, and the held node charges its plate through them; the wire of `INP` couples 0.64 fF to `CLKE`, which falls just after the `CLK` rise, and that of `INN` 0.72 fF to `CLK`. The column held from the `CLK` rise comes from `bash .ci/run` on a clean clone of commit 0446c36, whose circuit and layout are those of commit dc7553a, and the `GS` times from single transients of the same testbench on that netlist, outside signoff.
 - Delay. The wiring on `DX`/`DY` (49.5 and 49.8 fF) and on `LP`/`LN` (19.8 and 20.3 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.59 to 0.60 V (`ss_lv_cold`) and 0.56 to 0.57 V (`ss_lv_hot`). Near the threshold the latch stalls, so whether a decision comes within the compare phase at 1 mV from the threshold moves with small changes of the threshold.
 - Current. Against the layout of commit 1641417 it rose by 8 to 32 uA, most at `fs_hv_hot`: `XC6` charges `CLKE` and the gates of the native equalisers every cycle.
 - The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.
