@@ -161,7 +161,7 @@ From `signoff run signoff/comparator.toml` on the tree of commit dc7553a, every 
 - Memory. With the clock running, a decision right after a full-scale input of the other sign is right 31.4 mV from the threshold at every corner (`memory_clocked`), and 25.2 mV from rest (`memory`). The thresholds after a full-scale input of either sign differ by at most 26.2 mV from rest (`vmem_mv`, `ss_lv_hot`), where the input gates keep up to 7.1 mV of their difference at the `CLK` rise. `GS` stays at 1.43 to 1.57 V while `CLK` is low. At `ss_lv_hot` the input plates are short of the input by up to 220 mV at the `CLK` rise (`vplate_err_mv`).
 - With the clock running and the inputs held, the mean of the two thresholds at a level grows with the level at the hot corners: at `fs_hv_hot` it runs from -25.6 mV at -375 mV to +12.5 mV at +375 mV, because the held inputs lose charge to their plates (see the circuit notes).
 - The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout. Against the layout of commit 1641417 they moved by -24.3 to +4.7 mV, most at `sf_lv_cold` and +375 mV, and they now miss the row at every corner.
-- Kickback. With the hold of the specification's row, from 0.5 ns before the `CLK` rise, the plates are still moving when the hold starts at the slow corners, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from the 50 % point of the `CLK` rise, where the stage's hold starts, it is 9.88 to 15.57 mV (`kickback_at_rise`, open), and from 0.3 ns after it 2.62 to 4.83 mV (`kickback_late`, met). The nMOS switches stay on until `GS` has fallen below 0.6 V, 85 ps after the 50 % point at `ff_hv_cold` and 156 ps at `ss_lv_cold`, while the plates are still short of the inputs, and the held node charges its plate through them; the wire of `INP` couples 0.64 fF to `CLKE`, which falls just after the `CLK` rise, and that of `INN` 0.72 fF to `CLK`. The column held from the `CLK` rise comes from `bash .ci/run` on a clean clone of commit 0446c36, whose circuit and layout are those of commit dc7553a, and the `GS` times from single transients of the same testbench on that netlist, outside signoff.
+- Kickback. With the hold of the specification's row, from 0.5 ns before the `CLK` rise, the plates are still moving when the hold starts at the slow corners, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from the 50 % point of the `CLK` rise, where the stage's hold starts, it is 9.88 to 15.57 mV (`kickback_at_rise`, open), and from 0.3 ns after it 2.62 to 4.83 mV (`kickback_late`, met). The nMOS switches stay on until `GS` has fallen below 0.6 V, 85 ps after the 50 % point at `ff_hv_cold` and 156 ps at `ss_lv_cold`, while the plates are still short of the inputs, and the held node charges its plate through them; the wire of `INP` couples 0.64 fF to `CLKE`, which falls just after the `CLK` rise, and that of `INN` 0.72 fF to `CLK`. The row stays open: three attempts with a faster `GS` pull-down, resized switches and routing rules that keep the input, plate and gate wires off the clock, latch and output wires came to 3.9 to 5.6 mV at best, but each broke the late hold or worsened a listed miss by more than a tenth (commit message of commit 5b68971). The column held from the `CLK` rise comes from `bash .ci/run` on a clean clone of commit 0446c36, whose circuit and layout are those of commit dc7553a, and the `GS` times from single transients of the same testbench on that netlist, outside signoff.
 - Delay. The wiring on `DX`/`DY` (49.5 and 49.8 fF) and on `LP`/`LN` (19.8 and 20.3 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.59 to 0.60 V (`ss_lv_cold`) and 0.56 to 0.57 V (`ss_lv_hot`). Near the threshold the latch stalls, so whether a decision comes within the compare phase at 1 mV from the threshold moves with small changes of the threshold.
 - Current. Against the layout of commit 1641417 it rose by 8 to 32 uA, most at `fs_hv_hot`: `XC6` charges `CLKE` and the gates of the native equalisers every cycle.
 - The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.
