@@ -27,7 +27,7 @@ Each of `INP`, `INN`, `REFP` and `REFN` reaches the outer plate of its own 9 um 
 | Booster clamp | `pfet_01v8_lvt` 1/0.35, source on `GS`, gate and drain on `VDD` | conducts only where `GS` exceeds `VDD` by a pMOS threshold |
 | Gate equalisers | `pfet_01v8_lvt` 4/0.35 x2 on `CLKD` and `nfet_03v3_nvt` 4/0.5 x2 on `CLKE`, from `GINP` to `GINN` and from `GREFP` to `GREFN` | the pMOS conduct where `GR` is high (cold corners), the natives where it is low (hot corners) |
 | Equaliser clock | `XC6`, an inverter 2/0.15 and 4/0.35 from `CLK` to `CLKE` | `CLKE` falls one inverter after the `CLK` rise, so the natives are off before `CLKD` opens the resets and the shorts share the plates |
-| Gate reset level `GR` | `pfet_01v8` 16/0.35 from `GR` to `VSS`, fed with about 2 uA mirrored from `IBIAS`, MIM 10 x 10 um to `VSS` | with the clock running, 0.72 to 0.80 V at the hot corners and 0.94 to 1.09 V elsewhere, after extraction (`vgr_judged_v` of the `memory_clocked` testbench) |
+| Gate reset level `GR` | `pfet_01v8` 16/0.35 from `GR` to `VSS`, fed with about 2 uA mirrored from `IBIAS`, MIM 10 x 10 um to `VSS` | with the clock running, 0.725 to 0.799 V at the hot corners and 0.935 to 1.092 V elsewhere, after extraction (`vgr_judged_v` of the `memory_clocked` testbench) |
 | Plate shorts | `nfet_03v3_nvt` 4/0.5, gate from an inverter 0.42/2 on `CLKB` | |
 | Quad | `nfet_01v8_lvt` 10/0.5 x4 each, `INP`/`REFP` on tail A, `INN`/`REFN` on tail B, drains crossed | |
 | Tails | 20:1 mirrors from `IBIAS` (1/1), switched by `CLK` | |
