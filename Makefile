@@ -7,9 +7,9 @@ NIASET := $(NIASET_PY) -m niaset
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv netlist layout views extract signoff test
+.PHONY: all venv netlist layout views extract markers signoff test
 
-all: netlist layout views extract signoff
+all: netlist layout views extract markers signoff
 
 venv: $(STAMP)
 
@@ -33,6 +33,11 @@ views: $(STAMP)
 extract: $(STAMP)
 	signoff extract signoff/comparator.toml -D own=
 	$(NIASET_PY) -m niaset.fingers build/extracted/comparator.spice build/extracted/comparator_merged.spice
+
+# The spacing of taps and diffusion to the 3.3 V markers (diff/tap.23, hvntm.6a), which the
+# decks of sign-off do not check.
+markers: $(STAMP)
+	$(NIASET_PY) -m niaset.markers build/comparator/comparator.gds --top comparator
 
 signoff:
 	signoff run signoff/comparator.toml

@@ -212,6 +212,46 @@ def test_every_block_has_a_closed_ring_inside_the_outer_ring(built):
         assert plan.outer.y0 < block.box.y0 and block.box.y1 < plan.outer.y1, block.name
 
 
+# The ring's tap lies on its centre line, 0.17 um wide.
+def _tap_inner_edge(ring):
+    return ring.grown(-(RING_WIDTH // 2 + 85))
+
+
+def test_ring_around_3v3_devices_keeps_its_tap_clear_of_their_markers(built):
+    # Magic writes hvi and hvntm 0.185 um beyond a 3.3 V diffusion; a tap that they do not
+    # mark keeps 0.185 um from them (hvntm.6a, and 0.18 um for hvi: diff/tap.23)
+    lay, _, _ = built
+    natives = lay.blocks["natives"]
+    thick = [r for f in natives.fingers for r in f.shapes("mvdiff")]
+    assert thick, "the natives block holds no 3.3 V diffusion"
+    marker = floorplan.bounding(thick).grown(185)
+    tap = _tap_inner_edge(natives.ring)
+    clear = (marker.x0 - tap.x0, tap.x1 - marker.x1, marker.y0 - tap.y0, tap.y1 - marker.y1)
+    assert min(clear) >= 185, clear
+    # the sides in x are the ones that the marker sets, at the rule and no further
+    assert clear[0] == clear[1] == 185, clear
+    assert natives.slack_taken == 95
+
+
+def test_blocks_beside_a_pushed_out_ring_keep_the_gap_rules(built):
+    lay, _, _ = built
+    natives = lay.blocks["natives"]
+    for other in lay.plan.blocks:
+        if other.name in ("natives", "caps") or other.box.y1 < natives.box.y0 or other.box.y0 > natives.box.y1:
+            continue
+        gap = max(other.box.x0 - natives.box.x1, natives.box.x0 - other.box.x1)
+        assert gap >= blocks.gap_between(natives, other), other.name
+
+
+@pytest.mark.parametrize("taken", [0, 95, floorplan.SLACK, floorplan.SLACK + 500])
+def test_slack_taken_never_cuts_into_the_gap_rules(taken):
+    plain = blocks.Block("a", "n")
+    pushed = blocks.Block("b", "n", slack_taken=taken)
+    for a, b in ((plain, pushed), (pushed, plain)):
+        assert floorplan._gap(a, b) == blocks.gap_between(a, b) + floorplan.SLACK - min(taken, floorplan.SLACK)
+        assert floorplan._gap(a, b) >= blocks.gap_between(a, b)
+
+
 def test_capacitors_lie_inside_the_outer_ring_without_touching(built):
     lay, _, _ = built
     caps = [c for b in lay.plan.blocks for c in b.caps]

@@ -10,6 +10,11 @@ COL = 640  # metal3 track pitch
 
 RING_WIDTH = 260  # metal1, as wide as a via1 pad; tap and li are 0.17 um wide on its centre line
 RING_CLEAR = 230  # device layers to the ring's inner edge; the n+ and p+ implants must not overlap
+# A 3.3 V device's diffusion to the ring's inner edge. Magic writes the thick-oxide marker
+# hvi (and hvntm over a native) 0.185 um beyond that diffusion; a tap outside the marker
+# must keep 0.18 um from hvi (diff/tap.23) and 0.185 um from hvntm (hvntm.6a); and the
+# ring's tap lies 0.045 um further out than the ring's inner edge.
+MV_RING_CLEAR = 185 + 185 - (RING_WIDTH // 2 - 85)
 WELL_OVER_TAP = 180
 BLOCK_GAP = 300
 TAP_GAP = 560  # p+ taps of two rings: their implants must be 0.38 um apart
@@ -93,6 +98,7 @@ class Block:
     box: Rect = Rect(0, 0, 0, 0)
     axis: bool = False
     quad_rows: list = field(default_factory=list)
+    slack_taken: int = 0  # how far the ring stands out beyond RING_CLEAR to clear a 3.3 V marker
 
     def moved(self, dx: int, dy: int) -> "Block":
         return Block(self.name, self.kind, [f.moved(dx, dy) for f in self.fingers],
@@ -100,7 +106,7 @@ class Block:
                      self.ring.moved(dx, dy) if self.ring else None, self.ring_net,
                      self.well.moved(dx, dy) if self.well else None,
                      [t.moved(dx, dy) for t in self.ties], set(self.tied),
-                     self.box.moved(dx, dy), self.axis, self.quad_rows)
+                     self.box.moved(dx, dy), self.axis, self.quad_rows, self.slack_taken)
 
 
 # DEVICE NORMALISATION

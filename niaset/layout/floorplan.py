@@ -16,7 +16,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from niaset.layout.blocks import (COL, RING_CLEAR, RING_WIDTH, ROW, TAP_GAP, WELL_OVER_TAP,
+from niaset.layout.blocks import (COL, MV_RING_CLEAR, RING_CLEAR, RING_WIDTH, ROW, TAP_GAP, WELL_OVER_TAP,
                                   Block, CapPlaced, Cap, Dev, Finger, Plan, add_ties, band_row,
                                   ceil_to, content_box, finger_layers, flipped, gap_between, layer_gap,
                                   normalise, pitch)
@@ -90,7 +90,9 @@ SLACK = 3 * ROW // 2  # beyond the gap rules between blocks: room for the wiring
 
 
 def _gap(a: Block, b: Block) -> int:
-    return gap_between(a, b) + SLACK
+    """A ring pushed out to clear a 3.3 V marker takes that room from the wiring slack, so the
+    blocks around it keep their places; the gap rules themselves are always kept."""
+    return gap_between(a, b) + SLACK - min(SLACK, max(a.slack_taken, b.slack_taken))
 OUTER_CLEAR = 300
 
 
@@ -304,8 +306,13 @@ def _stack_bands(name: str, kind: str, ring_net: str, bands: list[list[Finger]],
         placed.append(band)
     fingers = [f for band in placed for f in band]
     inner = content_box(fingers).grown(RING_CLEAR)
+    usual = inner
+    thick = [r for f in fingers for r in f.shapes("mvdiff")]
+    if thick:
+        inner = inner.union(bounding(thick).grown(MV_RING_CLEAR))
     ring = inner.grown(RING_WIDTH)
     block = Block(name, kind, fingers, ring=ring, ring_net=ring_net)
+    block.slack_taken = max(usual.x0 - inner.x0, inner.x1 - usual.x1, usual.y0 - inner.y0, inner.y1 - usual.y1)
     block.well = ring.grown(WELL_OVER_TAP) if kind == "p" else None
     block.box = block.well if block.well else ring
     add_ties(block, placed, inner)
@@ -339,7 +346,8 @@ def mirror_block(block: Block, nets, partners, name: str, variants=None, by_name
 
     mirrored = Block(name, block.kind, fingers, ring=flip(block.ring), ring_net=block.ring_net,
                      well=flip(block.well) if block.well else None,
-                     ties=[flip(t) for t in block.ties], box=flip(block.box), axis=False)
+                     ties=[flip(t) for t in block.ties], box=flip(block.box), axis=False,
+                     slack_taken=block.slack_taken)
     names = {f.name: g.name for f, g in zip(block.fingers, fingers)}
     mirrored.tied = {(names[n], "left" if side == "right" else "right") for n, side in block.tied}
     return mirrored
