@@ -2,7 +2,7 @@
 
 The comparator decides whether the stage input `INP - INN` lies above the reference `REFP - REFN`. It follows the comparator of "A 3GSps 12-bit Four-Channel Time-Interleaved Pipelined ADC in 40 nm CMOS Process", section 3.2 and figure 5a: an input pair and a reference pair on shared tails with crossed drains, a clocked preamplifier that keeps the latch away from the sampled node, and a latch behind it. Version 1 is set directly in `designs/comparator_v1.json`, ahead of the sizing tool, and `niaset netlist comparator` writes `cells/comparator.spice` from it. Its front end (plate sampling with common-mode removal) was chosen by the study in `doc/front_end_study.md`.
 
-Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic) and LVS, and sign-off judges its extracted netlist. After extraction it meets both memory rows (a decision right after a full-scale input of the other sign is right 75 mV from the threshold, from rest and with the clock running and the inputs held), the device-voltage row and the kickback held from 0.3 ns after the `CLK` rise, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it (within 0.26 mV), and a decision right after a full-scale input of the other sign is right 9.6 mV from the threshold from rest and 8.0 mV with the clock running (`signoff sim signoff/comparator.toml offset memory memory_clocked --schematic` on the tree of commit dc7553a). The layout, the figures of both netlists and the attempts made on the rows are below.
+Version 1 is drawn by `niaset layout comparator` and is clean in DRC (the kit's KLayout deck and Magic, and `niaset.markers` for the spacing to the 3.3 V markers, which those decks do not check) and LVS, and sign-off judges its extracted netlist. After extraction it meets both memory rows (a decision right after a full-scale input of the other sign is right 75 mV from the threshold, from rest and with the clock running and the inputs held), the device-voltage row and the kickback held from 0.3 ns after the `CLK` rise, and every binding row of the specification is open, with its figure and cause in `signoff/pending`. On the schematic it also meets the systematic-offset row for one input held for two cycles from rest, as the testbenches apply it (within 0.26 mV), and a decision right after a full-scale input of the other sign is right 9.6 mV from the threshold from rest and 8.0 mV with the clock running (`signoff sim signoff/comparator.toml offset memory memory_clocked --schematic` on the tree of commit dc7553a). The layout, the figures of both netlists and the attempts made on the rows are below.
 
 ## Ports
 
@@ -106,23 +106,23 @@ The table in `niaset/layout/floorplan.py` lists every block with its bands and e
 - The quad has two rows of ten fingers: a dummy, then `INP REFN REFP INN` left of the axis and their mirror image `INP REFN REFP INN` right of it, and the second row with every device exchanged for its partner (`INN REFP REFN INP`). Every device's centroid lies on the quad's centre, each row ends in a dummy on `VSS`, and the gate contacts of both rows face a channel of four extra tracks between them.
 - A pair block is drawn left of the axis and mirrored to the right with every device replaced by its partner (`MTA` by `MTB`, `MCL1A` by `MCL2B`, `MCH2A` by `MCH1B`). A device between two partner nets is its own partner: each gate equaliser has one finger left of the axis and its mirror image right of it. `device_partners` finds each partner from the nets, and `tests/test_layout.py` checks finger by finger that every mirrored finger sits at the mirror position with its partner's nets.
 - The four coupling capacitors are one array of two columns mirrored about the axis (`CINP` over `CREFP` on the left, `CINN` over `CREFN` on the right), lying over the tails; the booster capacitor (5 x 5 um) lies over the clock pMOS and `CGR` over the `GR` bias. The two plate shorts share the axis side by side, so each stands in the other's mirror place.
-- Each nMOS block sits in a closed p+ ring on `VSS`, each pMOS block in its own n-well with an n+ ring on its body net, and one p+ ring closes around the whole cell. The version 1 switches keep their bodies on `VSS` and `VDD` (transmission gates), so no isolated p-well is drawn: the plan's isolated p-wells belonged to switches with their bodies on the input.
+- Each nMOS block sits in a closed p+ ring on `VSS`, each pMOS block in its own n-well with an n+ ring on its body net, and one p+ ring closes around the whole cell. The ring of the native block stands 0.325 um out from the 3.3 V diffusion, so its tap keeps 0.185 um from the hvi and hvntm markers that Magic writes 0.185 um beyond that diffusion (diff/tap.23 and hvntm.6a); the 0.095 um it stands further out on each side than another block's ring comes out of the wiring room beside it, so the blocks around it keep their places. The version 1 switches keep their bodies on `VSS` and `VDD` (transmission gates), so no isolated p-well is drawn: the plan's isolated p-wells belonged to switches with their bodies on the input.
 
 ### Wiring and mirrored nets
 
 The wiring is routed on metal 2 to metal 4 by the negotiated router of version 0. First every pair of `MATCHED_PAIRS` and `NEIGHBOUR_PAIRS` is routed on each side of the axis and its partner drawn as the mirror image, node for node; the wires that join a net's two halves cross the axis and are routed with everything else. A pair whose half finds no way around what is already there is routed as an ordinary net. Where the negotiation does not settle, the generator routes again with the matched pairs alone mirrored, and then with none. The nominal sizing settles at the second try, with the matched pairs alone mirrored, in 12 passes, so `GINP`/`GINN`, `GREFP`/`GREFN`, `LP`/`LN` and `OUTP`/`OUTN` are drawn as mirror images and the plate and tail nets are not. A port with a partner net leaves the cell on its own side of the axis, so the pins of `OUTP` and `OUTN` are mirror images too. The input ports are not routed as images: the wire of `INP` couples 0.64 fF to `CLKE` and that of `INN` 0.72 fF to `CLK`, each against less than 0.1 fF to the other's clock. `DX` and `DY` are never images: their fingers interleave in the quad on both sides of the axis, and each half walls the other's in (listed as a miss in `tests/test_layout.py`). The clock nets were tried as their own mirror images too, and no routing settled. The gate equalisers were also placed beside the tail devices of `latch_p`, next to the axis and in the reset blocks (`niaset.layout.build` alone, not kept); none of these settled at the first try either, and each drew fewer mirrored pairs or a larger cell.
 
-Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on the tree of commit dc7553a. The sum over all nets, 666.37 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
+Extracted wiring capacitance of each net, from Magic's netlist that `make extract` writes (`signoff extract signoff/comparator.toml -D own=`), summed by `python3 -m niaset.netcap build/extracted/comparator.spice --pair ...` on the tree of commit fc6006f. The sum over all nets, 666.21 fF, equals the `comparator.wiring_fF` figure of `signoff run`.
 
 | Pair | Net (fF) | Partner (fF) | Difference | Mirrored |
 |---|---|---|---|---|
-| `GINP` / `GINN` | 41.78 | 41.88 | 0.25 % | yes |
+| `GINP` / `GINN` | 41.69 | 41.81 | 0.28 % | yes |
 | `GREFP` / `GREFN` | 41.80 | 42.63 | 1.95 % | yes |
-| `DX` / `DY` | 49.53 | 49.78 | 0.49 % | no |
+| `DX` / `DY` | 49.53 | 49.79 | 0.51 % | no |
 | `LP` / `LN` | 19.81 | 20.26 | 2.21 % | yes |
 | `OUTP` / `OUTN` | 5.62 | 5.10 | 9.29 % | yes |
-| `PINP` / `PINN` | 30.53 | 31.74 | 3.80 % | no |
-| `PREFP` / `PREFN` | 33.25 | 31.43 | 5.47 % | no |
+| `PINP` / `PINN` | 30.53 | 31.74 | 3.81 % | no |
+| `PREFP` / `PREFN` | 33.25 | 31.44 | 5.45 % | no |
 | `SA` / `SB` | 40.99 | 43.81 | 6.44 % | no |
 
 `LP`/`LN` and `OUTP`/`OUTN` miss the 2 % of the issue although their own wires are mirror images, so the difference lies in their neighbours, which are not all mirrored: `OUTP` has 1.67 fF to `LPB` where `OUTN` has 0.58 fF to `LNB`.
@@ -138,30 +138,30 @@ The outer ring measures 68.0 um by 47.0 um (the LEF's size), and `signoff run` g
 
 ### Figures after extraction
 
-From `signoff run signoff/comparator.toml` on the tree of commit dc7553a, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`.
+From `signoff run signoff/comparator.toml` on the tree of commit fc6006f, every testbench on the extracted, finger-joined netlist, 40 samples for `offset_mc`.
 
 | Corner | `offset` (mV), one input held for two cycles from rest, +75 +225 +375 -75 -225 -375 | `memory` (mV), right after a full-scale input of the other sign, from rest | `memory_clocked` (mV), the same with the clock running and the inputs held | `GR` at the judged `CLK` rises (V) | `cm`, values found (of 12) | `kickback` (mV), held from 0.5 ns before the `CLK` rise | Held from the `CLK` rise (mV) | Held from 0.3 ns after it (mV) | `current` (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| `tt` | -10.3 -13.2 -16.2 -7.9 -6.8 -6.5 | -18.2 to -4.1 | -19.3 to +0.2 | 0.935 to 0.949 | 6 | 32.0 | 12.32 | 3.25 | 341 to 345 |
-| `ss_lv_cold` | -5.1 -8.0 -8.9 -2.5 -1.1 -0.8 | -25.2 to +11.1 | -28.7 to +10.0 | 1.012 to 1.053 | 2 | 46.6 | 13.74 | 3.28 | 273 to 275 |
-| `ss_lv_hot` | -9.7 -11.2 -12.5 -8.1 -6.3 -4.8 | -24.4 to +8.0 | -16.2 to +27.9 | 0.778 to 0.799 | 2 | 60.0 | 13.43 | 3.64 | 340 to 344 |
-| `ff_hv_cold` | -9.9 -11.2 -13.6 -9.0 -8.3 -7.8 | -13.1 to -8.4 | -13.9 to -8.0 | 1.044 to 1.054 | 9 | 25.2 | 15.57 | 2.62 | 355 to 363 |
-| `ff_hv_hot` | -10.4 -11.4 -13.0 -10.0 -10.2 -11.0 | -12.7 to -6.8 | -24.4 to +3.7 | 0.771 to 0.784 | 11 | 42.1 | 11.51 | 4.00 | 471 to 481 |
-| `sf_lv_cold` | -11.7 -16.3 -20.9 -9.2 -5.8 -3.5 | -22.5 to -2.1 | -23.2 to -4.9 | 1.070 to 1.092 | 2 | 29.2 | 13.73 | 3.58 | 268 to 273 |
-| `fs_hv_hot` | -12.9 -13.6 -5.3 -12.4 -12.4 -15.2 | -24.8 to +11.1 | -31.4 to +18.9 | 0.725 to 0.745 | 4 | 32.8 | 9.88 | 4.83 | 499 to 514 |
+| `tt` | -10.3 -13.3 -16.3 -7.9 -6.8 -6.4 | -18.2 to -4.1 | -18.9 to +0.2 | 0.935 to 0.949 | 6 | 32.0 | 12.33 | 3.25 | 341 to 345 |
+| `ss_lv_cold` | -5.1 -8.1 -9.0 -2.4 -1.0 -0.6 | -25.2 to +11.1 | -28.7 to +10.0 | 1.012 to 1.053 | 2 | 46.6 | 13.74 | 3.28 | 273 to 276 |
+| `ss_lv_hot` | -9.7 -11.3 -12.6 -8.0 -6.2 -4.7 | -24.4 to +8.0 | -15.8 to +27.9 | 0.778 to 0.799 | 2 | 60.0 | 13.43 | 3.64 | 340 to 344 |
+| `ff_hv_cold` | -9.9 -11.2 -13.7 -9.0 -8.2 -7.7 | -13.5 to -8.4 | -14.3 to -8.0 | 1.044 to 1.054 | 9 | 25.2 | 15.58 | 2.62 | 355 to 365 |
+| `ff_hv_hot` | -10.4 -11.5 -13.1 -9.9 -10.0 -10.8 | -12.3 to -6.8 | -24.4 to +3.7 | 0.771 to 0.784 | 11 | 42.1 | 11.51 | 4.00 | 471 to 481 |
+| `sf_lv_cold` | -11.7 -16.3 -21.0 -9.1 -5.7 -3.3 | -22.9 to -2.1 | -23.2 to -4.5 | 1.070 to 1.092 | 2 | 29.2 | 13.74 | 3.58 | 268 to 273 |
+| `fs_hv_hot` | -12.9 -13.6 -5.4 -12.3 -12.3 -15.1 | -24.8 to +10.7 | -31.4 to +18.9 | 0.725 to 0.745 | 4 | 32.8 | 9.88 | 4.83 | 499 to 514 |
 | Limit | ±5 | ±75 | ±75 | none | ±3 | 5 | 5 | 5 | 150 |
 
 | Row | After extraction | Limit |
 |---|---|---|
-| `offset_sigma_*`, 40 samples at tt | 10.78, 11.94 mV at +75, +225 mV, and at +375 mV no value for one sample (14.04 mV over the other 39); 10.53, 11.51, 14.80 mV at -75, -225, -375 mV | 6 mV |
+| `offset_sigma_*`, 40 samples at tt | 10.78, 11.93 mV at +75, +225 mV, and at +375 mV no value for one sample (14.03 mV over the other 39); 10.53, 11.51, 14.79 mV at -75, -225, -375 mV | 6 mV |
 | `decision_delay` | no decision within the compare phase 1 mV either side of the threshold at either corner | 1.2 ns |
 | `device_voltage`, every corner | 1.607 to 1.745 V, met, the highest at `ss_lv_cold` | 1.8 V |
 | `area` | 3215.5 um2 | 1500 um2 |
 
 - Memory. With the clock running, a decision right after a full-scale input of the other sign is right 31.4 mV from the threshold at every corner (`memory_clocked`), and 25.2 mV from rest (`memory`). The thresholds after a full-scale input of either sign differ by at most 26.2 mV from rest (`vmem_mv`, `ss_lv_hot`), where the input gates keep up to 7.1 mV of their difference at the `CLK` rise. `GS` stays at 1.43 to 1.57 V while `CLK` is low. At `ss_lv_hot` the input plates are short of the input by up to 220 mV at the `CLK` rise (`vplate_err_mv`).
-- With the clock running and the inputs held, the mean of the two thresholds at a level grows with the level at the hot corners: at `fs_hv_hot` it runs from -25.6 mV at -375 mV to +12.5 mV at +375 mV, because the held inputs lose charge to their plates (see the circuit notes).
+- With the clock running and the inputs held, the mean of the two thresholds at a level grows with the level at the hot corners: at `fs_hv_hot` it runs from -25.6 mV at -375 mV to +12.3 mV at +375 mV, because the held inputs lose charge to their plates (see the circuit notes).
 - The `offset` thresholds are those of one input held for two cycles from rest. Their cause was not analysed on this layout. Against the layout of commit 1641417 they moved by -24.3 to +4.7 mV, most at `sf_lv_cold` and +375 mV, and they now miss the row at every corner.
-- Kickback. With the hold of the specification's row, from 0.5 ns before the `CLK` rise, the plates are still moving when the hold starts at the slow corners, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from the 50 % point of the `CLK` rise, where the stage's hold starts, it is 9.88 to 15.57 mV (`kickback_at_rise`, open), and from 0.3 ns after it 2.62 to 4.83 mV (`kickback_late`, met). The nMOS switches stay on until `GS` has fallen below 0.6 V, 85 ps after the 50 % point at `ff_hv_cold` and 156 ps at `ss_lv_cold`, while the plates are still short of the inputs, and the held node charges its plate through them; the wire of `INP` couples 0.64 fF to `CLKE`, which falls just after the `CLK` rise, and that of `INN` 0.72 fF to `CLK`. The row stays open: three attempts with a faster `GS` pull-down, resized switches and routing rules that keep the input, plate and gate wires off the clock, latch and output wires came to 3.9 to 5.6 mV at best, but each broke the late hold or worsened a listed miss by more than a tenth (commit message of commit 5b68971). The column held from the `CLK` rise comes from `bash .ci/run` on a clean clone of commit 0446c36, whose circuit and layout are those of commit dc7553a, and the `GS` times from single transients of the same testbench on that netlist, outside signoff.
+- Kickback. With the hold of the specification's row, from 0.5 ns before the `CLK` rise, the plates are still moving when the hold starts at the slow corners, and the kickback grows with the input, up to 60.0 mV at `ss_lv_hot` for a ±600 mV input. With the hold from the 50 % point of the `CLK` rise, where the stage's hold starts, it is 9.88 to 15.58 mV (`kickback_at_rise`, open), and from 0.3 ns after it 2.62 to 4.83 mV (`kickback_late`, met). The nMOS switches stay on until `GS` has fallen below 0.6 V, 85 ps after the 50 % point at `ff_hv_cold` and 156 ps at `ss_lv_cold`, while the plates are still short of the inputs, and the held node charges its plate through them; the wire of `INP` couples 0.64 fF to `CLKE`, which falls just after the `CLK` rise, and that of `INN` 0.72 fF to `CLK`. The row stays open: three attempts with a faster `GS` pull-down, resized switches and routing rules that keep the input, plate and gate wires off the clock, latch and output wires came to 3.9 to 5.6 mV at best, but each broke the late hold or worsened a listed miss by more than a tenth (commit message of commit 5b68971). The `GS` times come from single transients of the same testbench on the netlist of commit dc7553a, outside signoff; the layout of commit fc6006f differs from that one only in the ring of the native block.
 - Delay. The wiring on `DX`/`DY` (49.5 and 49.8 fF) and on `LP`/`LN` (19.8 and 20.3 fF) slows the preamplifier and the second stage that already took 1.489 ns on the schematic at `ss_lv_hot`; the cut stops `DX`/`DY` at 0.59 to 0.60 V (`ss_lv_cold`) and 0.56 to 0.57 V (`ss_lv_hot`). Near the threshold the latch stalls, so whether a decision comes within the compare phase at 1 mV from the threshold moves with small changes of the threshold.
 - Current. Against the layout of commit 1641417 it rose by 8 to 32 uA, most at `fs_hv_hot`: `XC6` charges `CLKE` and the gates of the native equalisers every cycle.
 - The narrowed input device of the `narrow_input_device` fault is drawn, extracted and simulated (its build runs `make netlist layout extract` in a copy), but `offset_systematic` fails without it, so signoff reports that it catches nothing, and it stands in `signoff/pending`.

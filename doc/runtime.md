@@ -16,6 +16,7 @@ Measured with `taskset -c 0,1 bash .ci/run` on a clean clone of commit d1215ce, 
 | `memory_clocked` at 7 corners, added after this measurement | 84 (44 cycles each, the run stopped and resumed after each of 12 trials) | 7 | 94 s at `ss_lv_hot` alone (`signoff sim`, commit 98d2971, one core) |
 | `current` at 7 corners | 42 (10 periods each) | 7 | part of the spec check |
 | `stress` at 7 corners | 7 (3 periods at 2 ps) | 7 | part of the spec check |
+| `make markers`, the spacing to the 3.3 V markers, added after this measurement | none | none | 3 s (one KLayout run, commit fc6006f, eight cores with sign-off running on them) |
 | Fault `narrow_input_device` (netlist, layout, extraction, `offset` at 7 corners) | 672 | 7 | 4 min 9 s |
 
 Every transient covers two clock cycles, of which the testbench judges the second, except the `current` runs (ten periods) and the stress runs (three periods at a 2 ps step). Searches stop early where both window edges decide alike, so the transient counts are upper bounds. The `offset`, `offset_mc`, `cm` and `memory` searches use a 50 ps step. Against 10 ps on the front-end study's version 1 (`designs/front_end_b.json`), the step moved the `offset` thresholds at tt and `ss_lv_cold` by one bisection step (0.024 mV) at most, ten `offset_mc` samples by 0.2 mV at most, and the `cm` shifts at tt and `ss_lv_cold` by 0.32 mV at most, and it halved the run time of a search (100 s against 49 s of processor time for `offset` at tt). The `memory` search was not repeated at 10 ps.
