@@ -2,7 +2,7 @@
 
 Each layout is written by tests/cases/markers_layout.py in KLayout: a 2 x 2 um marker square
 at the origin and 0.17 um stripes at set distances, so each place the check reports is the
-centre of the two facing edges, worked out by hand below.
+centre of the two facing edges, which each test states from the distances the case draws.
 """
 from __future__ import annotations
 
