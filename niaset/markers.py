@@ -99,7 +99,7 @@ def read_report(path: Path) -> list[Violation]:
     return found
 
 
-def check(gds: Path, top: str, work: Path | None = None) -> list[Violation]:
+def check(gds: Path, top: str) -> list[Violation]:
     """Run the deck on one cell of a GDS file and return its violations."""
     gds = Path(gds)
     if not gds.is_file():
@@ -107,7 +107,7 @@ def check(gds: Path, top: str, work: Path | None = None) -> list[Violation]:
     binary = shutil.which(KLAYOUT)
     if binary is None:
         raise MarkerError("KLayout is not installed (no 'klayout' on PATH)")
-    with tempfile.TemporaryDirectory(dir=work) as folder:
+    with tempfile.TemporaryDirectory() as folder:
         deck, report = Path(folder) / "markers.drc", Path(folder) / "markers.lyrdb"
         deck.write_text(DECK)
         command = [binary, "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top={top}",
